@@ -2,9 +2,18 @@ CELLS := chopper core frontend bias clkgen ripple_filter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists check clean
+.PHONY: all netlists channel check signoff clean
 
-all: netlists
+all: netlists channel
+
+channel: netlists
+	signoff sim signoff/macuvo.toml channel --corner tt --out build/channel
+
+check: netlists
+	tclsh tests/all.tcl
+
+signoff: netlists
+	signoff run -j $$(nproc) signoff/macuvo.toml
 
 netlists: $(NETLISTS)
 

@@ -1,0 +1,25 @@
+* electrode and reference electrode
+.subckt electrode src inp vref inn noisy=1
+rseries src tissue 10k noisy={noisy}
+cdouble tissue inp 1n
+rleak tissue inp 10meg noisy={noisy}
+rreturn inn vref 10k noisy={noisy}
+.ends electrode
+
+* reference, clock and settle, each behind its own impedance
+.subckt drive vdd vref clk settle settle_us=50
+vref vref_s 0 0.9
+rref vref_s vref 1k
+vclk clk_s 0 pulse(0 {vdd} 0 5n 5n {2.5u-5n} 5u)
+rclk clk_s clk 1k
+vsettle settle_s 0 pwl(0 {vdd} {settle_us*1u} {vdd} {settle_us*1u+5n} 0)
+rsettle settle_s settle 1k
+.ends drive
+
+* clock held high for phase 1, settle low
+.subckt drive_held vdd vref clk settle
+vref vref_s 0 0.9
+rref vref_s vref 1k noisy=0
+rclk vdd clk 1k noisy=0
+rsettle 0 settle 1k noisy=0
+.ends drive_held

@@ -1,0 +1,42 @@
+Macuvo loop gain at ota_out with the capacitor network and filter load, clock held
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/macuvo.spice
+.include fixture.spice
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+xdrive vdd vref clk settle drive_held
+vsrc src 0 0.9
+xelectrode src inp vref inn electrode
+cload out 0 0.5p
+
+* channel wired as in macuvo, opened at the core output
+xbias vdd 0 vbn vbp vcp vcn bias
+xclkgen vdd 0 clk p1 p1b p2 p2b clkgen
+xfrontend vdd 0 inp inn vref ota_out sum_p sum_n settle frontend
+xcore vdd 0 sum_p sum_n ota_core p1 p1b p2 p2b vbn vbp vcp vcn core
+xfilter 0 ota_out out ripple_filter
+
+* voltage and current injection after Middlebrook
+vprobe ota_core ota_out dc 0 ac 0
+iprobe 0 ota_out dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+alter vprobe acmag=1
+ac dec 40 1 100meg
+let v_core = v(ota_core)
+let v_load = v(ota_out)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1 100meg
+let i_core = i(vprobe)
+let t_voltage = -ac1.v_core/ac1.v_load
+let t_current = -i_core/(i_core + 1)
+let loop = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
+let re = real(loop)
+let im = imag(loop)
+wrdata loop.dat re im
+.endc
+.end

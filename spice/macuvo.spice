@@ -1,0 +1,15 @@
+* macuvo channel
+
+.include ../build/xschem/bias.spice
+.include ../build/xschem/clkgen.spice
+.include ../build/xschem/frontend.spice
+.include ../build/xschem/core.spice
+.include ../build/xschem/ripple_filter.spice
+
+.subckt macuvo vdd vss inp inn vref clk settle out
+xbias vdd vss vbn vbp vcp vcn bias
+xclkgen vdd vss clk p1 p1b p2 p2b clkgen
+xfrontend vdd vss inp inn vref ota_out sum_p sum_n settle frontend
+xcore vdd vss sum_p sum_n ota_out p1 p1b p2 p2b vbn vbp vcp vcn core
+xfilter vss ota_out out ripple_filter
+.ends macuvo
