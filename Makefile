@@ -2,7 +2,7 @@ CELLS := chopper core frontend bias clkgen ripple_filter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists channel check signoff clean
+.PHONY: all netlists channel check signoff gmin clean
 
 all: netlists channel
 
@@ -27,3 +27,6 @@ build/xschem:
 
 clean:
 	rm -rf build
+
+gmin: netlists
+	signoff sim signoff/macuvo.toml gmin --corner ff --out build/gmin

@@ -6,18 +6,24 @@ Macuvo channel gain at 1 kHz with the clock running
 
 vdd vdd 0 {vdd}
 xdrive vdd vref clk settle drive
-vsrc src 0 dc 0.9 sin(0.9 0.5m 1k)
+vsrc src 0 dc 0.9 sin(0.9 0.5m 1k 50u)
 xelectrode src inp vref inn electrode
 xdut vdd 0 inp inn vref clk settle out macuvo
 cload out 0 0.5p
 
-.save v(src) v(out) v(xdut.sum_p) v(xdut.sum_n)
+* idle copy on the same clock and reference, whose drift and ripple are subtracted
+vidle src_idle 0 0.9
+xelectrode_idle src_idle inp_idle vref inn_idle electrode
+xidle vdd 0 inp_idle inn_idle vref clk settle out_idle macuvo
+cload_idle out_idle 0 0.5p
+
+.save v(src) v(out) v(out_idle) v(xdut.sum_p) v(xdut.sum_n)
 .tran 0.2u 1.3m 0 0.2u
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata channel.dat v(src) v(out) v(xdut.sum_p) v(xdut.sum_n)
+wrdata channel.dat v(src) v(out) v(out_idle) v(xdut.sum_p) v(xdut.sum_n)
 .endc
 .end

@@ -7,10 +7,12 @@ measure::command "channel.tcl FILE FREQ FROM TO CIN CF" 6 6 {
     set to [measure::number $to TO]
     set cin [measure::positive $cin CIN]
     set cf [measure::positive $cf CF]
-    lassign [measure::columns $path 5] times source out sum_p sum_n
+    lassign [measure::columns $path 6] times source out idle sum_p sum_n
 
-    set input [measure::sine_fit $times $source $freq $from $to]
-    set output [measure::sine_fit $times $out $freq $from $to]
+    # the idle channel carries the same drift and ripple, so the difference is the signal alone
+    set signal [lmap a $out b $idle {expr {$a - $b}}]
+    set input [measure::sine_fit $times $source $freq $from $to 2]
+    set output [measure::sine_fit $times $signal $freq $from $to 2]
     if {[dict get $input amplitude] == 0.0} {
         error "$path: no signal at $freq Hz in the source column"
     }
@@ -22,7 +24,7 @@ measure::command "channel.tcl FILE FREQ FROM TO CIN CF" 6 6 {
     return [list \
         gain_db [expr {20.0*log10($gain)}] \
         c_eq_ff [expr {($cin/$gain - $cf)*1e15}] \
-        out_dc [dict get $output offset] \
+        out_dc [measure::mean $times $out $from $to] \
         sum_p_dc [measure::mean $times $sum_p $from $to] \
         sum_n_dc [measure::mean $times $sum_n $from $to]]
 }

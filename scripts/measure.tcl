@@ -361,31 +361,59 @@ proc measure::project {times values omega} {
     return [solve $gram [list $integral $with_cos $with_sin]]
 }
 
-proc measure::sine_fit {times values freq from to} {
-    variable pi
-    whole_periods $freq $from $to
-    lassign [weighted_samples $times $values $from $to] times values weights
-    set omega [expr {2.0*$pi*$freq}]
+proc measure::sine_fit {times values freq from to {trend 0}} {
+    return [lindex [tones_fit $times $values [list $freq] $from $to $trend] 0]
+}
 
-    set gram [lrepeat 3 [lrepeat 3 0.0]]
-    set rhs [lrepeat 3 0.0]
+# joint least squares of several tones, each a whole number of periods in the window,
+# over a polynomial drift of order trend
+proc measure::tones_fit {times values freqs from to {trend 0}} {
+    variable pi
+    if {![string is integer -strict $trend] || $trend < 0 || $trend > 2} {
+        error "trend is a polynomial order of 0, 1 or 2, got $trend"
+    }
+    if {[llength $freqs] == 0 || [llength [lsort -unique -real $freqs]] != [llength $freqs]} {
+        error "tones need distinct frequencies, got {$freqs}"
+    }
+    foreach freq $freqs {
+        whole_periods $freq $from $to
+    }
+    lassign [weighted_samples $times $values $from $to] times values weights
+    set middle [expr {0.5*($from + $to)}]
+    set half [expr {0.5*($to - $from)}]
+    set size [expr {1 + $trend + 2*[llength $freqs]}]
+
+    # drift terms in time scaled to the window, so the system stays well conditioned
+    set gram [lrepeat $size [lrepeat $size 0.0]]
+    set rhs [lrepeat $size 0.0]
     foreach t $times y $values w $weights {
-        set basis [list 1.0 [expr {cos($omega*$t)}] [expr {sin($omega*$t)}]]
-        for {set row 0} {$row < 3} {incr row} {
+        set u [expr {($t - $middle)/$half}]
+        set basis [lrange [list 1.0 $u [expr {$u*$u}]] 0 $trend]
+        foreach freq $freqs {
+            set phase [expr {2.0*$pi*$freq*$t}]
+            lappend basis [expr {cos($phase)}] [expr {sin($phase)}]
+        }
+        for {set row 0} {$row < $size} {incr row} {
             set weighted [expr {$w*[lindex $basis $row]}]
             lset rhs $row [expr {[lindex $rhs $row] + $weighted*$y}]
-            for {set column $row} {$column < 3} {incr column} {
+            for {set column $row} {$column < $size} {incr column} {
                 lset gram $row $column [expr {[lindex $gram $row $column] + $weighted*[lindex $basis $column]}]
             }
         }
     }
-    for {set row 1} {$row < 3} {incr row} {
+    for {set row 1} {$row < $size} {incr row} {
         for {set column 0} {$column < $row} {incr column} {
             lset gram $row $column [lindex $gram $column $row]
         }
     }
-    lassign [solve $gram $rhs] offset a b
-    return [dict create amplitude [expr {hypot($a, $b)}] phase [expr {atan2($a, $b)}] offset $offset]
+    set solution [solve $gram $rhs]
+    set offset [lindex $solution 0]
+    set slope [expr {$trend > 0 ? [lindex $solution 1]/$half : 0.0}]
+    set fits {}
+    foreach {a b} [lrange $solution [expr {$trend + 1}] end] {
+        lappend fits [dict create amplitude [expr {hypot($a, $b)}] phase [expr {atan2($a, $b)}] offset $offset slope $slope]
+    }
+    return $fits
 }
 
 proc measure::thd {times values freq from to harmonics} {
@@ -455,6 +483,58 @@ proc measure::detrend {times values from to} {
         set high [expr {max($high, $residual)}]
     }
     return [dict create slope $slope peak_to_peak [expr {$high - $low}]]
+}
+
+# peak-to-peak of the output less its running mean over one clock period, so that a slow
+# drift does not count as ripple while every part of a periodic ripple does
+proc measure::ripple {times values from to period} {
+    check_series $times $values
+    if {$period <= 0.0} {
+        error "clock period must be positive, got $period"
+    }
+    set half [expr {0.5*$period}]
+    if {$from - $half < [lindex $times 0] || $to + $half > [lindex $times end]} {
+        error "window $from to $to s with half a period either side lies outside the data"
+    }
+    if {$to - $from < $period} {
+        error "window $from to $to s is shorter than one clock period of $period s"
+    }
+
+    # integral of the linear interpolant up to each sample
+    set area [list 0.0]
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] y0 [lrange $values 0 end-1] y1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5*($t1 - $t0)*($y0 + $y1)}]
+        lappend area $sum
+    }
+
+    set low Inf
+    set high -Inf
+    set i 0
+    foreach t $times y $values {
+        if {$t >= $from && $t <= $to} {
+            set mean [expr {([integral_to $times $values $area [expr {$t + $half}]] - [integral_to $times $values $area [expr {$t - $half}]])/$period}]
+            set residual [expr {$y - $mean}]
+            set low [expr {min($low, $residual)}]
+            set high [expr {max($high, $residual)}]
+        }
+        incr i
+    }
+    return [expr {$high - $low}]
+}
+
+proc measure::integral_to {times values area x} {
+    set i [lsearch -sorted -real -bisect $times $x]
+    if {$i >= [llength $times] - 1} {
+        set i [expr {[llength $times] - 2}]
+    }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set y0 [lindex $values $i]
+    set y1 [lindex $values $i+1]
+    set slope [expr {($y1 - $y0)/($t1 - $t0)}]
+    set dx [expr {$x - $t0}]
+    return [expr {[lindex $area $i] + $dx*($y0 + 0.5*$slope*$dx)}]
 }
 
 proc measure::settle_time {times values final tolerance from} {

@@ -206,6 +206,32 @@ test sine-8 {series of unequal length fail} -body {
     measure::sine_fit {0 1e-3 2e-3} {0 1} 1e3 0 1e-3
 } -returnCodes error -match glob -result {*lengths differ*}
 
+test sine-9 {a linear and quadratic drift is removed with trend 2 and its slope has its sign} -body {
+    set values [lmap t $times {expr {0.9 - 300.0*($t - 2e-3) + 4e4*($t - 2e-3)**2 + 0.1*sin($omega*$t + 0.3)}}]
+    set fit [measure::sine_fit $times $values 1e3 1e-3 3e-3 2]
+    list [near [dict get $fit amplitude] 0.1 1e-9] [near [dict get $fit slope] -300.0 1e-9] [near [dict get $fit offset] 0.9 1e-9]
+} -result {ok ok ok}
+
+test sine-10 {the same drift spoils the plain fit, so the trend term matters} -body {
+    set values [lmap t $times {expr {0.9 - 300.0*($t - 2e-3) + 0.1*sin($omega*$t + 0.3)}}]
+    set fit [measure::sine_fit $times $values 1e3 1e-3 3e-3]
+    expr {abs([dict get $fit amplitude] - 0.1) > 0.01}
+} -result 1
+
+test sine-11 {a trend order above 2 fails} -body {
+    measure::sine_fit $times [lmap t $times {expr {sin($omega*$t)}}] 1e3 1e-3 3e-3 3
+} -returnCodes error -match glob -result {*polynomial order*}
+
+test tones-1 {several tones and a drift are separated in one fit} -body {
+    set values [lmap t $times {expr {0.2 + 50.0*$t + 0.5*sin($omega*$t) + 0.25*cos(4.0*$omega*$t) + 0.1*sin(7.0*$omega*$t - 1.0)}}]
+    set fits [measure::tones_fit $times $values {1e3 4e3 7e3} 1e-3 3e-3 1]
+    lmap fit $fits expected {0.5 0.25 0.1} {near [dict get $fit amplitude] $expected 1e-9}
+} -result {ok ok ok}
+
+test tones-2 {a repeated frequency fails} -body {
+    measure::tones_fit $times [lmap t $times {expr {sin($omega*$t)}}] {1e3 1e3} 1e-3 3e-3
+} -returnCodes error -match glob -result {*distinct*}
+
 # mean
 
 test mean-1 {time-weighted over uneven steps} -body {
@@ -552,14 +578,56 @@ test worst-7 {a non-number fails} -body {
     measure::worst max {1 nan}
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# bandwidth.tcl
+
+# tones of 0.1 mV through a first-order low pass at 10 kHz and a gain of 200, over a falling drift
+set tone_freqs {1e3 2e3 4e3 6e3 8e3 10e3 12e3 14e3}
+set tone_times [uneven_times 3e-3 0.05e-6 0.3e-6 17]
+set tone_source {}
+set tone_out {}
+set tone_idle {}
+foreach t $tone_times {
+    set in 0.9
+    set drift [expr {0.9 - 200.0*($t - 1e-3) + 3e-2*exp(-$t/0.4e-3)}]
+    lappend tone_idle $drift
+    set out $drift
+    foreach f $tone_freqs {
+        set ratio [expr {$f/10e3}]
+        set in [expr {$in + 1e-4*sin(2.0*$pi*$f*$t)}]
+        set out [expr {$out + 200.0*1e-4/sqrt(1.0 + $ratio*$ratio)*sin(2.0*$pi*$f*$t - atan($ratio))}]
+    }
+    lappend tone_source $in
+    lappend tone_out $out
+}
+set tone_file [write_data tones.dat {time v(src) v(out) v(out_idle)} [list $tone_times $tone_source $tone_out $tone_idle]]
+
+test bandwidth-1 {a 10 kHz low pass is found near 10 kHz with the in-band gain} -body {
+    set result [figures bandwidth.tcl $tone_file 1e-3 3e-3 {*}$tone_freqs]
+    list [near_relative [dict get $result f3db_hz] 10e3 0.02] [near [dict get $result gain_ref_db] [expr {20.0*log10(200.0/sqrt(1.01))}] 1e-3]
+} -result {ok ok}
+
+test bandwidth-2 {source and output swapped never falls, so it fails} -body {
+    set swapped [write_data tones_swapped.dat {time v(out) v(src) v(out_idle)} [list $tone_times $tone_out $tone_source $tone_idle]]
+    fails bandwidth.tcl $swapped 1e-3 3e-3 {*}$tone_freqs
+} -result failed
+
+test bandwidth-3 {falling tone frequencies fail} -body {
+    fails bandwidth.tcl $tone_file 1e-3 3e-3 {*}[lreverse $tone_freqs]
+} -result failed
+
+test bandwidth-4 {a garbled file fails} -body {
+    fails bandwidth.tcl [file join $cases garbled.dat] 1e-3 3e-3 1e3 2e3
+} -result failed
+
 # channel.tcl
 
 set times [uneven_times 3e-3 0.2e-6 1.0e-6 16]
 set omega [expr {2.0*$pi*1e3}]
-set channel_file [write_data channel.dat {time v(src) v(out) v(sum_p) v(sum_n)} [list \
+set channel_file [write_data channel.dat {time v(src) v(out) v(out_idle) v(sum_p) v(sum_n)} [list \
     $times \
     [lmap t $times {expr {1e-3*sin($omega*$t)}}] \
-    [lmap t $times {expr {0.85 - 0.2*sin($omega*$t + 0.1)}}] \
+    [lmap t $times {expr {0.85 - 50.0*($t - 2e-3)**2 - 0.2*sin($omega*$t + 0.1) + 1e-3*sin(200.0*$omega*$t)}}] \
+    [lmap t $times {expr {0.85 - 50.0*($t - 2e-3)**2 + 1e-3*sin(200.0*$omega*$t)}}] \
     [lmap t $times {expr {0.9 + 1e-4*sin($omega*$t)}}] \
     [lmap t $times {expr {0.95 + 2e-3*$t}}]]]
 
@@ -567,10 +635,21 @@ test channel-1 {gain, equivalent capacitance and levels} -body {
     set result [figures channel.tcl $channel_file 1e3 1e-3 3e-3 10e-12 30e-15]
     list [near [dict get $result gain_db] [expr {20.0*log10(200.0)}] 1e-4] \
         [near [dict get $result c_eq_ff] 20.0 1e-3] \
-        [near [dict get $result out_dc] 0.85 1e-5] \
+        [near [dict get $result out_dc] [expr {0.85 - 50.0*(1e-3)**2/3.0}] 1e-5] \
         [near [dict get $result sum_p_dc] 0.9 1e-6] \
         [near [dict get $result sum_n_dc] [expr {0.95 + 2e-3*2e-3}] 1e-6]
 } -result {ok ok ok ok ok}
+
+test channel-7 {the idle channel is subtracted, not added} -body {
+    set swapped [write_data channel_swapped.dat {time v(src) v(out) v(out_idle) v(sum_p) v(sum_n)} [list \
+        $times \
+        [lmap t $times {expr {1e-3*sin($omega*$t)}}] \
+        [lmap t $times {expr {0.85 + 0.1*sin($omega*$t)}}] \
+        [lmap t $times {expr {0.85 - 0.1*sin($omega*$t)}}] \
+        [lmap t $times {expr {0.9}}] \
+        [lmap t $times {expr {0.9}}]]]
+    near [dict get [figures channel.tcl $swapped 1e3 1e-3 3e-3 10e-12 30e-15] gain_db] [expr {20.0*log10(200.0)}] 1e-4
+} -result ok
 
 test channel-2 {a file with too few columns fails} -body {
     fails channel.tcl [file join $cases two_columns.dat] 1e3 0 1e-3 10e-12 30e-15
@@ -598,7 +677,9 @@ set times [uneven_times 1.5e-3 0.1e-6 1.0e-6 17]
 set omega [expr {2.0*$pi*2e3}]
 
 test thd-script-1 {a 1 % third harmonic through the file} -body {
-    set path [write_data thd.dat {time v(out)} [list $times [lmap t $times {expr {0.9 + 0.3*sin($omega*$t) - 0.003*sin(3.0*$omega*$t)}}]]]
+    set path [write_data thd.dat {time v(out) v(out_idle)} [list $times \
+        [lmap t $times {expr {0.9 - 80.0*$t + 0.3*sin($omega*$t) - 0.003*sin(3.0*$omega*$t) + 2e-3*exp(-$t/0.3e-3)}}] \
+        [lmap t $times {expr {0.9 - 80.0*$t + 2e-3*exp(-$t/0.3e-3)}}]]]
     near [dict get [figures thd.tcl $path 2e3 0.5e-3 1.5e-3] thd_db] -40.0 0.1
 } -result ok
 
@@ -607,7 +688,7 @@ test thd-script-2 {a garbled file fails} -body {
 } -result failed
 
 test thd-script-3 {a window of a fraction of a period fails} -body {
-    set path [write_data thd.dat {time v(out)} [list $times [lmap t $times {expr {sin($omega*$t)}}]]]
+    set path [write_data thd.dat {time v(out) v(out_idle)} [list $times [lmap t $times {expr {sin($omega*$t)}}] [lmap t $times {expr {0.0}}]]]
     fails thd.tcl $path 2e3 0.5e-3 1.2e-3
 } -result failed
 
@@ -618,17 +699,33 @@ set omega [expr {2.0*$pi*200e3}]
 
 test ripple-script-1 {ripple referred to the input and drift in mV/ms} -body {
     set path [write_data ripple.dat {time v(out)} [list $times [lmap t $times {expr {0.9 - 0.4*$t + 1e-3*cos($omega*($t - 0.6e-3))}}]]]
-    set result [figures ripple.tcl $path 0.2e-3 1.0e-3 200]
-    list [near_relative [dict get $result ripple_uvpp] 10.0 5e-3] [near [dict get $result drift_mv_per_ms] -0.4 5e-3]
-} -result {ok ok}
+    set result [figures ripple.tcl $path 0.2e-3 0.9e-3 200 5e-6]
+    list [near_relative [dict get $result ripple_uvpp] 10.0 5e-3] [near [dict get $result drift_mv_per_ms] -0.4 5e-3] [near [dict get $result drift_abs_mv_per_ms] 0.4 5e-3]
+} -result {ok ok ok}
+
+test ripple-1 {a triangle of 2 mVpp rides through a fast exponential settling at any phase} -body {
+    set fine [uneven_times 1e-3 0.01e-6 0.05e-6 21]
+    lmap shift {0.0 1.3e-6 2.5e-6} {
+        set values [lmap t $fine {expr {0.9 - 0.3*exp(-$t/0.2e-3) + 4e-3*abs(fmod($t + $shift, 5e-6)/5e-6 - 0.5)}}]
+        near_relative [measure::ripple $fine $values 0.2e-3 0.9e-3 5e-6] 2e-3 0.02
+    }
+} -result {ok ok ok}
+
+test ripple-2 {a window shorter than a period fails} -body {
+    measure::ripple $times [lmap t $times {expr {0.9}}] 0.2e-3 0.202e-3 5e-6
+} -returnCodes error -match glob -result {*shorter than one clock period*}
+
+test ripple-3 {a window that needs data beyond the end fails} -body {
+    measure::ripple $times [lmap t $times {expr {0.9}}] 0.2e-3 1e-3 5e-6
+} -returnCodes error -match glob -result {*outside the data*}
 
 test ripple-script-2 {a zero gain fails} -body {
     set path [write_data ripple.dat {time v(out)} [list $times [lmap t $times {expr {0.9}}]]]
-    fails ripple.tcl $path 0.2e-3 1.0e-3 0
+    fails ripple.tcl $path 0.2e-3 0.9e-3 0 5e-6
 } -result failed
 
 test ripple-script-3 {a row of the wrong width fails} -body {
-    fails ripple.tcl [file join $cases wrong_width.dat] 0 1e-8 200
+    fails ripple.tcl [file join $cases wrong_width.dat] 0 1e-8 200 5e-6
 } -result failed
 
 # loop.tcl

@@ -1,0 +1,34 @@
+Macuvo input-referred noise estimate, clock held
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/macuvo.spice
+.include fixture.spice
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+xdrive vdd vref clk settle drive_held
+vsrc src 0 dc 0.9 ac 1
+xelectrode src inp vref inn electrode noisy=0
+xdut vdd 0 inp inn vref clk settle out macuvo
+cload out 0 0.5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let supply_ua = -i(vdd)*1e6
+let cg_ff = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]*1e15
+print supply_ua cg_ff
+let itot = -i(vdd)
+let cg = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]
+echo $&itot > itot.txt
+echo $&cg > cg.txt
+
+ac dec 20 0.5 4meg
+let gain = mag(v(out)/v(src))
+wrdata gain.dat gain
+
+noise v(out) vsrc dec 20 0.5 4meg 1
+setplot noise1
+wrdata noise.dat all
+.endc
+.end

@@ -1,0 +1,87 @@
+Design notes
+============
+
+Each entry is a design failure met while building the channel, with its cause and the fix, or the reason it stands. Figures are from ngspice on the schematic (xschem netlists with junction areas and estimated wire loads) at the typical corner unless a corner is named. Runs named ``signoff sim`` used the project's configuration and benches.
+
+Gain far below 46 dB once the clock runs
+----------------------------------------
+
+The first cut had a 240/0.8 input pair (Cg of 671 fF read as cgg in the noise bench), C0 of 3.36 pF and Cf of 27.7 fF. Held in one phase it gave 50.2 dB (bandwidth bench as first written, an .ac run), but the channel bench with the clock running gave 41.1 dB. The switched gate capacitance added about 60 fF beside Cf, three times the 20 fF that the plan's formula 4 f_clk Cg C_L/gm gives. Hand runs of the channel bench on copies of the netlists showed that the extra capacitance follows Cg and C0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair W/L (um)
+     - C0 (pF)
+     - Gain (dB)
+     - C_eq (fF)
+   * - 240/0.8
+     - 3.36
+     - 41.1
+     - 60
+   * - 120/0.8
+     - 3.36
+     - 44.4
+     - 32
+   * - 240/0.8
+     - 1.65
+     - 42.8
+     - 44
+   * - 120/0.8
+     - 1.65
+     - 45.7
+     - 24
+   * - 200/0.5
+     - 1.65
+     - 44.9
+     - 28
+
+The pair is now 200/0.5 (100 um2, cgg 322 fF), C0 is 1.65 pF, and Cf was brought to 20.5 fF and then 19.8 fF. ``signoff sim`` of the channel bench then gave 45.9 dB with 20.5 fF. The smaller pair raises the pair offset by about 1.4 times, which the ripple row pays for, and the smaller C0 leaves C1 (1.33 pF) above 0.4 C0, so the second filter section now loads the first.
+
+Held-clock benches do not show the chopped loop
+-----------------------------------------------
+
+With the clock held, the switched gate capacitance is absent, so the held gain is 4 dB high and the feedback factor about 40 % low. An .ac bandwidth with the clock held gave 7.2 kHz, while the same circuit with the clock running passes 15.0 kHz. The bandwidth bench therefore reads ten tones from 1 kHz to 20 kHz with the clock running. The loop-gain and noise benches stay held, as the specification asks, and their figures are for the held loop.
+
+Output drift with the clock running
+-----------------------------------
+
+After settle the output does not stay at vref. At nominal tt it moves at about 0.3 V/ms and levels off near 0.55 V to 0.6 V within about 1 ms. Over 8 mismatch samples at tt it reached 0.14 V to 1.18 V within 1.3 ms. The cause is the open DC loop of the chopped channel (design review, findings 3, 16 and 17). The switched gate capacitance shorts the summing nodes at DC, so the output settles where the OTA's own systematic and random error currents balance its finite output conductance (Rout near 0.38 GOhm from the core's block runs), not at vref. This is not fixed. A servo on the unchopped mirror current and a higher DC gain are the candidate fixes, and both change the architecture.
+
+The drift also spoiled the measurements. A sine fit over one period of 1 kHz read the drift as signal, and ten small tones were lost in it. The channel, bandwidth and THD benches now run an idle copy of the channel on the same clock and reference and subtract its output, and their fits take a quadratic drift. The ripple figure is the peak-to-peak of the output less its running mean over one clock period, so the drift no longer counts as ripple.
+
+Pseudo-resistor of four elements too low at ff
+----------------------------------------------
+
+Four pfet_01v8 elements reach only about 2.2 TOhm at ff and 70 C, because the p+ sidewall junction of each element conducts about 1.9 pS, far more than its channel. Each pseudo-resistor now has 24 elements, which gives 14 TOhm at ff and 70 C (one element simulated and scaled, since the whole frontend has no DC solution at low gmin). With Cf and C_eq together near 50 fF the corner of the pseudo-resistors alone is then about 0.23 Hz at ff, and 0.57 Hz against Cf alone, so the margin rests on C_eq. The well leakage of the 23 inner wells is not modelled by the kit's pfet, and is not in these figures.
+
+Operating point at low gmin
+---------------------------
+
+ngspice finds no DC operating point for the whole channel with gmin at 1e-15 S. It falls back to a transient operating point, which sign-off notes on every run. Every transient starts with settle high, which shorts the pseudo-resistors and sets the summing nodes, so the transient benches are not affected. The held benches (loop, noise) take their operating point from that fallback, and their summing-node levels were checked against vref in the channel bench only.
+
+Summing nodes pulled down in the held benches at ff
+---------------------------------------------------
+
+With the clock held at ff, 1.9 V and 70 C, the operating point of the noise and loop benches has both summing nodes near 58 mV and the output near 1.05 V. About 60 fA of leakage flows out of each summing node through the 14 TOhm pseudo-resistors (design review, finding 10). Lowering gmin from 1e-15 S to 1e-18 S in a trial run changed nothing, so the leakage is the devices' own and not gmin. The loop bench then finds no crossover and the noise estimate reads 50 mVrms at ff. Which device leaks (switch diffusions, the pair's gate, the pseudo-resistor wells) has not been found yet. The held figures at ff are therefore not valid, and the phase-margin row stands open at ff.
+
+Settle stores the input
+-----------------------
+
+The THD bench first gave -27.4 dB at ss. Settle opened while the 2 kHz input was at 0.88 mV, which was stored on Cin, so the output swung from +0.12 V to -0.48 V about its settled level and clipped at the bottom of the swing. The input of the channel, THD and bandwidth benches now starts as settle opens, as a recording starts after settle. THD then reads -39.2 dB at ss (``signoff sim``), still short of -40 dB, because the idle output has drifted down to about 0.75 V and the negative peaks of the 600 mVpp signal reach the swing limit near 0.35 V.
+
+Bias and core figures off the plan
+----------------------------------
+
+The kit's pfet_01v8 has a weak-inversion slope factor near 1.7, so the beta multiplier needs R1 near 84 kOhm, not 47 kOhm, for 1 uA. The pair's gm is 123 uS, not 135 uS, at the first-cut size. The OTA's output resistance is about 0.38 GOhm (DC gain near 93 dB), so the high-pass corner with the clock running sits near 65 Hz (design review, finding 17), far above 0.5 Hz. At ff the dummies of the modulator overcompensate, because the bare transmission gate's NMOS and PMOS charges nearly cancel there (0.29 fC with dummies against 0.05 fC without, into 10 pF). These figures are from the core's own block runs and were not repeated in the channel.
+
+Attempts at missed limits
+-------------------------
+
+Noise. Attempt 1: the held-clock estimate of the first cut is 2.9 uVrms and meets the row, but the charge noise of the switched gate capacitance, 8 kT f_clk Cg, adds 2.1 mVrms with Cg of 671 fF (noise bench, ``signoff sim``, tt). Attempt 2: the smaller pair (Cg of 322 fF) brings it to 1.47 mVrms, with 2.93 uVrms held (same bench). Meeting 4 uVrms would need Cg under 1 aF at this placement, so no sizing reaches it (design review, finding 1).
+
+Bandwidth. Attempt 1: C0 from 3.36 pF to 1.65 pF, read with the held .ac bench, 7.0 kHz. Attempt 2: the same circuit read with tones and the clock running, 15.0 kHz at tt, which meets the row at tt.
+
+THD. Attempt 1: -27.4 dB at ss with settle opening during the signal. Attempt 2: input started as settle opens, -39.2 dB at ss. The output drift bounds it (see above).
+
+Ripple. Attempt 1: first cut over 8 mismatch samples at tt, 620 uVpp at mean + 3 sigma, which was mostly drift curvature in a linear detrend. With the running-mean figure the samples read 0.5 uVpp to 16 uVpp, and the row is judged with 16 samples in CI.
