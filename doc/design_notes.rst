@@ -36,7 +36,7 @@ The first cut had a 240/0.8 input pair (Cg of 671 fF read as cgg in the noise be
      - 44.9
      - 28
 
-The pair is now 200/0.5 (100 um2, cgg 322 fF), C0 is 1.65 pF, and Cf was brought to 20.5 fF and then 19.8 fF. ``signoff sim`` of the channel bench then gave 45.9 dB with 20.5 fF. The smaller pair raises the pair offset by about 1.4 times, which the ripple row pays for, and the smaller C0 leaves C1 (1.33 pF) above 0.4 C0, so the second filter section now loads the first.
+The pair is now 200/0.5 (100 um2, cgg 322 fF), C0 is 1.65 pF, and Cf was brought to 20.5 fF and then 19.8 fF. ``signoff sim`` of the channel bench then gave 45.9 dB with 20.5 fF, and the CI run with 19.8 fF gave 46.0 dB at tt, 45.8 dB at ss and 46.0 dB at ff. The smaller pair raises the pair offset by about 1.4 times, which the ripple row pays for, and the smaller C0 leaves C1 (1.33 pF) above 0.4 C0, so the second filter section now loads the first.
 
 Held-clock benches do not show the chopped loop
 -----------------------------------------------
@@ -60,10 +60,12 @@ Operating point at low gmin
 
 ngspice finds no DC operating point for the whole channel with gmin at 1e-15 S. It falls back to a transient operating point, which sign-off notes on every run. Every transient starts with settle high, which shorts the pseudo-resistors and sets the summing nodes, so the transient benches are not affected. The held benches (loop, noise) take their operating point from that fallback, and their summing-node levels were checked against vref in the channel bench only.
 
-Summing nodes pulled down in the held benches at ff
----------------------------------------------------
+Held operating point off vref
+-----------------------------
 
-With the clock held at ff, 1.9 V and 70 C, the operating point of the noise and loop benches has both summing nodes near 58 mV and the output near 1.05 V. About 60 fA of leakage flows out of each summing node through the 14 TOhm pseudo-resistors (design review, finding 10). Lowering gmin from 1e-15 S to 1e-18 S in a trial run changed nothing, so the leakage is the devices' own and not gmin. The loop bench then finds no crossover and the noise estimate reads 50 mVrms at ff. Which device leaks (switch diffusions, the pair's gate, the pseudo-resistor wells) has not been found yet. The held figures at ff are therefore not valid, and the phase-margin row stands open at ff.
+With the clock held, the DC level of the channel is set only by the pseudo-resistors (about 1700 TOhm at tt and 14 TOhm at ff and 70 C) against femtoamperes of leakage on the summing nodes, so it is not where the running channel sits. ngspice finds no plain DC solution and takes its transient fallback. At tt the held operating point of the noise and loop benches has the summing nodes at 0.882 V and 0.883 V and the output at 0.11 V, near the bottom of the OTA's swing. At ff, 1.9 V and 70 C both summing nodes sit near 58 mV and the output near 1.05 V, the held loop finds no crossover, and the noise estimate reads 50 mVrms (design review, finding 10). A .nodeset at vref did not move the tt solution. The held figures (phase margin, held noise) are therefore taken at an operating point that the running channel does not have, and the phase-margin row stands open. Which device leaks has not been found yet.
+
+``make gmin`` at ff moved the summing nodes by 454 mV when gmin dropped from 1e-15 S to 1e-16 S (to 0.51 V), so gmin 1e-15 S fails the 5 mV bound there. A trial with 1e-18 S against 1e-19 S moved them by less than 1 uV, both at the 58 mV solution, so the held problem has more than one DC solution and the configuration's gmin should come down to 1e-18 S once the held operating point is mended. The transient benches start with settle high, so their levels are set by settle and do not depend on gmin over a millisecond.
 
 Settle stores the input
 -----------------------
@@ -80,8 +82,8 @@ Attempts at missed limits
 
 Noise. Attempt 1: the held-clock estimate of the first cut is 2.9 uVrms and meets the row, but the charge noise of the switched gate capacitance, 8 kT f_clk Cg, adds 2.1 mVrms with Cg of 671 fF (noise bench, ``signoff sim``, tt). Attempt 2: the smaller pair (Cg of 322 fF) brings it to 1.47 mVrms, with 2.93 uVrms held (same bench). Meeting 4 uVrms would need Cg under 1 aF at this placement, so no sizing reaches it (design review, finding 1).
 
-Bandwidth. Attempt 1: C0 from 3.36 pF to 1.65 pF, read with the held .ac bench, 7.0 kHz. Attempt 2: the same circuit read with tones and the clock running, 15.0 kHz at tt, which meets the row at tt.
+Bandwidth. Attempt 1: C0 from 3.36 pF to 1.65 pF, read with the held .ac bench, 7.0 kHz. Attempt 2: the same circuit read with tones and the clock running, 15.0 kHz at tt. The CI run gave 14.8 kHz at tt, 12.6 kHz at ss and 17.7 kHz at ff, which meets the row.
 
 THD. Attempt 1: -27.4 dB at ss with settle opening during the signal. Attempt 2: input started as settle opens, -39.2 dB at ss. The output drift bounds it (see above).
 
-Ripple. Attempt 1: first cut over 8 mismatch samples at tt, 620 uVpp at mean + 3 sigma, which was mostly drift curvature in a linear detrend. With the running-mean figure the samples read 0.5 uVpp to 16 uVpp, and the row is judged with 16 samples in CI.
+Ripple. Attempt 1: first cut over 8 mismatch samples at tt, 620 uVpp at mean + 3 sigma, which was mostly drift curvature in a linear detrend. Attempt 2: with the running-mean figure three of those samples read 0.5 uVpp to 16 uVpp, and the CI run with 16 samples gave 35.9 uVpp at tt and 22.5 uVpp at ss. The smaller pair chosen for gain raised the offset, and most samples drift far from vref within the window.

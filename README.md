@@ -14,11 +14,27 @@ The channel is a first cut at the transistor level, simulated from its schematic
 
 ## Results
 
-Figures from the sign-off run in CI (`signoff run signoff/macuvo.toml`, whole), from ngspice on the schematics. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance. It excludes the electrode's own noise. Rows with samples give mean + 3 sigma over 16 mismatch samples with fixed seeds.
+Figures from one whole run of `.ci/run` on a clean clone of this repository (`signoff run signoff/macuvo.toml`, 8 cores, 23 minutes), from ngspice on the schematics, since nothing is drawn yet. Corners: tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, ff at 1.9 V and 70 C with res and cap low. A blank cell is a corner that the row does not name. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance. It excludes the electrode's own noise. Rows with samples give mean + 3 sigma over 16 mismatch samples with fixed seeds.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Gain at 1 kHz, clock running (also function_tt at tt) | 46 +/- 1 dB | 46.02 dB | 45.80 dB | 46.03 dB | met |
+| -3 dB bandwidth, clock running | at least 7.5 kHz | 14.8 kHz | 12.6 kHz | 17.7 kHz | met |
+| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1471 uVrms | 1414 uVrms | 49978 uVrms | unmet, out of reach at this placement |
+| of which held-clock estimate | | 2.93 uVrms | 2.88 uVrms | not valid | |
+| Ripple and clock spikes, input-referred | at most 20 uVpp | 35.9 uVpp | 22.5 uVpp | | unmet |
+| THD, 3 mVpp at 2 kHz | at most -40 dB | | -39.2 dB | | unmet |
+| Loop phase margin, clock held | at least 60 deg | 101.7 deg | 102.4 deg | no crossover | open, held operating point off vref |
+| Supply power | at most 36 uW | 26.4 uW | | | met |
+| Noise efficiency factor (stretch) | at most 3.5 | 2171 | 2163 | 67648 | unmet, gates nothing |
+| Bias start-up, worst of two ramps | at most 100 us | 4.0 us | 5.4 us | 2.6 us | met |
+| Output drift after settle (project row) | at most 0.35 mV/ms | 1928 mV/ms | 1998 mV/ms | | unmet |
+| Output step when chopping starts (project row) | at most 110 mV | 523 mV | | | unmet |
+| Model against transistors, clock control logic and its flow | | | | | not built |
 
-The last line of that run was `RESULTS_VERDICT`. Only SIGNOFF PASS is signed off. Every row that is not met is listed with its reason in `signoff/pending`, which CI prints.
+The start-up fault (the start-up device disconnected) was caught by the startup row. The held operating point of the noise and loop benches is not where the running channel sits: the output rests near 0.11 V at tt, and at ff both summing nodes rest near 58 mV, so the held figures, and all of them at ff, are not valid yet. The design notes give the details.
+
+The last line of that run was `SIGNOFF OPEN macuvo (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Only SIGNOFF PASS is signed off. Every row that is not met is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -71,4 +87,4 @@ The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sk
 | startup | start_us, iref_ua | supply ramps of 10 us and 1 ms from 0 V, reference current of the bias |
 | chopstart | out_start_mv | chopping started after a held phase with a settle pulse, output distance from vref |
 
-BENCH_TIMES
+Times of that run, for one simulation each (ngspice, one thread): channel, bandwidth and THD about 9 to 10 minutes at each corner, each of the 16 ripple samples about 1.7 minutes at tt and ss, each of the 16 chop_start samples under 1 minute, power 1 minute, start-up 20 s, loop and noise under 15 s. The whole CI run, with the tests and the planted fault, took 23 minutes on 8 cores.
