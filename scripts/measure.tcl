@@ -126,17 +126,22 @@ proc measure::window {times values from to} {
     if {$from < $first || $to > $last} {
         error "window $from to $to s lies outside the data, $first to $last s"
     }
-    set cut_times [list $from]
-    set cut_values [list [value_at $times $values $from]]
-    foreach t $times y $values {
-        if {$t > $from && $t < $to} {
-            lappend cut_times $t
-            lappend cut_values $y
+    return [clip $times $values $from $to value_at]
+}
+
+# the points strictly inside FROM..TO, with end points from the interpolator AT
+proc measure::clip {xs ys from to at} {
+    set cut_xs [list $from]
+    set cut_ys [list [$at $xs $ys $from]]
+    foreach x $xs y $ys {
+        if {$x > $from && $x < $to} {
+            lappend cut_xs $x
+            lappend cut_ys $y
         }
     }
-    lappend cut_times $to
-    lappend cut_values [value_at $times $values $to]
-    return [list $cut_times $cut_values]
+    lappend cut_xs $to
+    lappend cut_ys [$at $xs $ys $to]
+    return [list $cut_xs $cut_ys]
 }
 
 # samples with FROM <= t <= TO and their trapezoid weights
@@ -708,16 +713,7 @@ proc measure::integrate_psd {freqs psd fmin fmax} {
     if {$fmin >= $fmax} {
         error "integration from $fmin to $fmax Hz is empty"
     }
-    set grid [list $fmin]
-    set values [list [loglog_at $freqs $psd $fmin]]
-    foreach f $freqs s $psd {
-        if {$f > $fmin && $f < $fmax} {
-            lappend grid $f
-            lappend values $s
-        }
-    }
-    lappend grid $fmax
-    lappend values [loglog_at $freqs $psd $fmax]
+    lassign [clip $freqs $psd $fmin $fmax loglog_at] grid values
 
     set power 0.0
     set f0 [lindex $grid 0]
