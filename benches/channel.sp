@@ -12,10 +12,7 @@ xdut vdd 0 inp inn vref clk settle out macuvo
 cload out 0 0.5p
 
 * idle copy on the same clock and reference, whose drift and ripple are subtracted
-vidle src_idle 0 0.9
-xelectrode_idle src_idle inp_idle vref inn_idle electrode
-xidle vdd 0 inp_idle inn_idle vref clk settle out_idle macuvo
-cload_idle out_idle 0 0.5p
+xidle vdd vref clk settle out_idle idle_channel
 
 .save v(src) v(out) v(out_idle) v(xdut.sum_p) v(xdut.sum_n)
 .tran 0.2u 1.3m 0 0.2u

@@ -6,6 +6,14 @@ rleak tissue inp 10meg noisy={noisy}
 rreturn inn vref 10k noisy={noisy}
 .ends electrode
 
+* a channel with its input at rest, loaded as the one under test
+.subckt idle_channel vdd vref clk settle out
+vrest src 0 0.9
+xelectrode src inp vref inn electrode
+xchannel vdd 0 inp inn vref clk settle out macuvo
+cload out 0 0.5p
+.ends idle_channel
+
 * reference, clock and settle, each behind its own impedance
 .subckt drive vdd vref clk settle settle_us=50
 vref vref_s 0 0.9

@@ -15,11 +15,11 @@ cload out 0 0.5p
 set wr_singlescale
 set wr_vecnames
 op
-let supply_ua = -i(vdd)*1e6
-let cg_ff = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]*1e15
-print supply_ua cg_ff
 let itot = -i(vdd)
 let cg = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]
+let supply_ua = itot*1e6
+let cg_ff = cg*1e15
+print supply_ua cg_ff
 echo $&itot > itot.txt
 echo $&cg > cg.txt
 

@@ -515,7 +515,6 @@ proc measure::ripple {times values from to period} {
 
     set low Inf
     set high -Inf
-    set i 0
     foreach t $times y $values {
         if {$t >= $from && $t <= $to} {
             set mean [expr {([integral_to $times $values $area [expr {$t + $half}]] - [integral_to $times $values $area [expr {$t - $half}]])/$period}]
@@ -523,23 +522,15 @@ proc measure::ripple {times values from to period} {
             set low [expr {min($low, $residual)}]
             set high [expr {max($high, $residual)}]
         }
-        incr i
     }
     return [expr {$high - $low}]
 }
 
+# running integral AREA of the linear interpolant, continued from the sample below x
 proc measure::integral_to {times values area x} {
-    set i [lsearch -sorted -real -bisect $times $x]
-    if {$i >= [llength $times] - 1} {
-        set i [expr {[llength $times] - 2}]
-    }
-    set t0 [lindex $times $i]
-    set t1 [lindex $times $i+1]
-    set y0 [lindex $values $i]
-    set y1 [lindex $values $i+1]
-    set slope [expr {($y1 - $y0)/($t1 - $t0)}]
-    set dx [expr {$x - $t0}]
-    return [expr {[lindex $area $i] + $dx*($y0 + 0.5*$slope*$dx)}]
+    set i [locate $times $x]
+    set dx [expr {$x - [lindex $times $i]}]
+    return [expr {[lindex $area $i] + 0.5*$dx*([lindex $values $i] + [value_at $times $values $x])}]
 }
 
 proc measure::settle_time {times values final tolerance from} {
