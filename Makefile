@@ -1,8 +1,8 @@
-CELLS := chopper core frontend bias clkgen ripple_filter
+CELLS := chopper core frontend bias clkgen servo ripple_filter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists channel check signoff gmin clean
+.PHONY: all netlists channel check signoff gmin crossings clean
 
 all: netlists channel
 
@@ -30,3 +30,15 @@ clean:
 
 gmin: netlists
 	signoff sim signoff/macuvo.toml gmin --corner ff --out build/gmin
+
+# the crossings of the specification's ranges, outside CI; ss at 0 C is the ss corner of CI
+CROSSINGS := ff_hot_low ff_passives_high ss_passives_low
+CROSSING_BENCHES := startup release noise loop power channel
+
+crossings: netlists
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
+				> build/crossings-$$corner-$$bench.log 2>&1 || echo "$$bench at $$corner failed"; \
+		done; \
+	done

@@ -7,38 +7,38 @@ rreturn inn vref 10k noisy={noisy}
 .ends electrode
 
 * a channel with its input at rest, loaded as the one under test
-.subckt idle_channel vdd vref clk settle out
+.subckt idle_channel vdd vref clk settle release acquire out
 vrest src 0 0.9
 xelectrode src inp vref inn electrode
-xchannel vdd 0 inp inn vref clk settle out macuvo
+xchannel vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 .ends idle_channel
 
-* reference, clock and settle, each behind its own impedance
-.subckt drive vdd vref clk settle settle_us=50
+* reference, clock and the start sequence of the clock control, each behind its own impedance
+* settle 32 periods, release alone 48, release with acquire 80, then record from 160 periods
+.subckt drive vdd vref clk settle release acquire start=0 period=5u
+.param t0={start*period}
+.param t_settle={t0+32*period}
+.param t_acquire={t0+80*period}
+.param t_record={t0+160*period}
 vref vref_s 0 0.9
 rref vref_s vref 1k
-vclk clk_s 0 pulse(0 {vdd} 0 5n 5n {2.5u-5n} 5u)
+vclk clk_s 0 pulse(0 {vdd} {t0} 5n 5n {period/2-5n} {period})
 rclk clk_s clk 1k
-vsettle settle_s 0 pwl(0 {vdd} {settle_us*1u} {vdd} {settle_us*1u+5n} 0)
+vsettle settle_s 0 pwl(0 {vdd} {t_settle} {vdd} {t_settle+5n} 0)
 rsettle settle_s settle 1k
+vrelease release_s 0 pwl(0 0 {t_settle} 0 {t_settle+5n} {vdd} {t_record} {vdd} {t_record+5n} 0)
+rrelease release_s release 1k
+vacquire acquire_s 0 pwl(0 0 {t_acquire} 0 {t_acquire+5n} {vdd} {t_record} {vdd} {t_record+5n} 0)
+racquire acquire_s acquire 1k
 .ends drive
 
-* clock held high for phase 1, settle low
-.subckt drive_held vdd vref clk settle
+* clock held high for phase 1, every control low as in record
+.subckt drive_held vdd vref clk settle release acquire
 vref vref_s 0 0.9
 rref vref_s vref 1k noisy=0
 rclk vdd clk 1k noisy=0
 rsettle 0 settle 1k noisy=0
+rrelease 0 release 1k noisy=0
+racquire 0 acquire 1k noisy=0
 .ends drive_held
-
-* clock held in phase 2 until start_us, then running, with settle at power-up and at the start
-.subckt drive_start vdd vref clk settle start_us=100 settle_us=50
-vref vref_s 0 0.9
-rref vref_s vref 1k
-vclk clk_s 0 pulse(0 {vdd} {start_us*1u} 5n 5n {2.5u-5n} 5u)
-rclk clk_s clk 1k
-vsettle settle_s 0 pwl(0 {vdd} {settle_us*1u} {vdd} {settle_us*1u+5n} 0 {start_us*1u} 0 {start_us*1u+5n} {vdd}
-+ {(start_us+settle_us)*1u} {vdd} {(start_us+settle_us)*1u+5n} 0)
-rsettle settle_s settle 1k
-.ends drive_start

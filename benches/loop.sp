@@ -5,7 +5,7 @@ Macuvo loop gain at ota_out with the capacitor network and filter load, clock he
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle drive_held
+xdrive vdd vref clk settle release acquire drive_held
 vsrc src 0 0.9
 xelectrode src inp vref inn electrode
 cload out 0 0.5p
@@ -13,8 +13,9 @@ cload out 0 0.5p
 * channel wired as in macuvo, opened at the core output
 xbias vdd 0 vbn vbp vcp vcn bias
 xclkgen vdd 0 clk p1 p1b p2 p2b clkgen
-xfrontend vdd 0 inp inn vref ota_out sum_p sum_n settle frontend
-xcore vdd 0 sum_p sum_n ota_core p1 p1b p2 p2b vbn vbp vcp vcn core
+xfrontend vdd 0 inp inn vref ota_out sum_p sum_n settle release p1 p1b p2 p2b frontend
+xcore vdd 0 sum_p sum_n ota_core p1 p1b p2 p2b vbn vbp vcp vcn trim_p trim_n core
+xservo vdd 0 out vref acquire p1 p1b p2 p2b vbn vbp trim_p trim_n servo
 xfilter 0 ota_out out ripple_filter
 
 * voltage and current injection after Middlebrook

@@ -5,10 +5,10 @@ Macuvo input-referred noise estimate, clock held
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle drive_held
+xdrive vdd vref clk settle release acquire drive_held
 vsrc src 0 dc 0.9 ac 1
 xelectrode src inp vref inn electrode noisy=0
-xdut vdd 0 inp inn vref clk settle out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 
 .control
@@ -19,7 +19,16 @@ let itot = -i(vdd)
 let cg = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]
 let supply_ua = itot*1e6
 let cg_ff = cg*1e15
-print supply_ua cg_ff
+let held_offset_mv = 1e3*abs(v(xdut.sum_p) - v(vref))
+let sum_n_mv = 1e3*abs(v(xdut.sum_n) - v(vref))
+let out_mv = 1e3*abs(v(out) - v(vref))
+if sum_n_mv > held_offset_mv
+  let held_offset_mv = sum_n_mv
+end
+if out_mv > held_offset_mv
+  let held_offset_mv = out_mv
+end
+print supply_ua cg_ff held_offset_mv
 echo $&itot > itot.txt
 echo $&cg > cg.txt
 

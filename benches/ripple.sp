@@ -1,23 +1,23 @@
-Macuvo ripple and clock spikes at the filter output, zero input
+Macuvo ripple, clock spikes and output level in record, zero input
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/macuvo.spice
 .include fixture.spice
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle drive
+xdrive vdd vref clk settle release acquire drive
 vsrc src 0 0.9
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 
-.save v(out)
-.tran 0.1u 0.5m 0 0.1u
+.save v(out) v(vref)
+.tran 0.1u 1.06m 0 0.1u
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ripple.dat v(out)
+wrdata ripple.dat v(out) v(vref)
 .endc
 .end

@@ -1,26 +1,23 @@
-Macuvo distortion for 3 mVpp at 2 kHz
+Macuvo distortion for 3 mVpp at 2 kHz from the start of record
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../spice/macuvo.spice
 .include fixture.spice
 .param vdd=1.7
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle drive
-vsrc src 0 dc 0.9 sin(0.9 1.5m 2k 50u)
+xdrive vdd vref clk settle release acquire drive
+vsrc src 0 dc 0.9 sin(0.9 1.5m 2k 800u)
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 
-* idle copy on the same clock and reference, whose drift and ripple are subtracted
-xidle vdd vref clk settle out_idle idle_channel
-
-.save v(out) v(out_idle)
-.tran 0.2u 1.3m 0 0.2u
+.save v(out)
+.tran 0.2u 2m 0 0.2u
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata thd.dat v(out) v(out_idle)
+wrdata thd.dat v(out)
 .endc
 .end

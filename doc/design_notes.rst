@@ -50,6 +50,35 @@ After settle the output does not stay at vref. At nominal tt it moves at about 0
 
 The drift also spoiled the measurements. A sine fit over one period of 1 kHz read the drift as signal, and ten small tones were lost in it. The channel, bandwidth and THD benches now run an idle copy of the channel on the same clock and reference and subtract its output, and their fits take a quadratic drift. The ripple figure is the peak-to-peak of the output less its running mean over one clock period, so the drift no longer counts as ripple.
 
+Running DC gain below the held core's
+-------------------------------------
+
+The first cut's channel with the clock running showed about 20 dB less DC gain than the core's held block runs, and a high-pass corner near 390 Hz where the hand estimate gave 65 Hz. Short block transients of the core at tt with the clock running, its summing nodes and output forced by sources, located the gap by ruling out the obvious causes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity (core alone, tt, forced nodes)
+     - Clock running
+     - Clock held
+   * - Pair gm from a 1 mV DC difference across the summing nodes
+     - 111 uS
+     - 113 uS
+   * - R_sc across the summing nodes (100 us average)
+     - 3.4 MOhm (370 fF switched)
+     - none
+   * - Output resistance from a 10 mV output step
+     - 0.28 GOhm
+     - 0.33 GOhm
+
+So neither the modulators' effect on gm nor on the output resistance explains the gap, and R_sc is close to 1/(4 f_clk Cg). In the whole channel the same core behaved differently. A 0.2 nA current step into ota_out in record, read against a run without it, settled to 10.8 mV with a time constant of 380 us, so the running output resistance was 54 MOhm, and the initial slope gave an effective load of 7.45 pF.
+
+The cause is a path that forced summing nodes hide. An output change moves the source of the output-side PMOS cascode by dV/(gm_c ro_c). The output modulator connects that node alternately to the two folding nodes, which were the pair's drains, so the pair's Cgd carries a chopped charge into the gates. The input modulator demodulates it into a DC current across R_sc, and the OTA answers with gm times that voltage. The effective output conductance is about gm (Cgd/Cgg)/A_c, near 15 nS, five times the core's own.
+
+The fix is at the cause. An NMOS cascode (nfet_01v8_lvt, 100/0.5) now sits on each pair drain, with its gate at vcn, so the pair's Cgd sees a node that barely moves. The same current-step transient then gave 361 MOhm and 3.0 ms (a corner near 54 Hz, DC gain near 92 dB). The cascode leaves the pair 0.13 V of drain-source voltage at tt, ss and ff, which weak inversion tolerates.
+
+These block and channel runs were made by hand with ngspice in the compatibility mode that signoff uses (``set ngbehavior=hsa``). Hand runs without it give the kit's devices different currents. In that mode the folded cascode's PMOS sources carried less than half the tail current, so the cascodes were starved and the folding nodes collapsed to 0.12 V. That result was an artefact of the missing mode, not of the circuit.
+
 Pseudo-resistor of four elements too low at ff
 ----------------------------------------------
 

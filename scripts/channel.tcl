@@ -1,24 +1,23 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-measure::command "channel.tcl FILE FREQ FROM TO CIN CF" 6 6 {
-    lassign $argv path freq from to cin cf
-    set freq [measure::positive $freq FREQ]
+measure::command "channel.tcl FILE FROM TO CIN CF FREQ..." 6 64 {
+    lassign $argv path from to cin cf
     set from [measure::number $from FROM]
     set to [measure::number $to TO]
     set cin [measure::positive $cin CIN]
     set cf [measure::positive $cf CF]
-    lassign [measure::columns $path 6] times source out idle sum_p sum_n
+    set freqs [lmap freq [lrange $argv 5 end] {measure::positive $freq FREQ}]
+    lassign [measure::columns $path 5] times source out sum_p sum_n
 
-    # the idle channel carries the same drift and ripple, so the difference is the signal alone
-    set signal [lmap a $out b $idle {expr {$a - $b}}]
-    set input [measure::sine_fit $times $source $freq $from $to 2]
-    set output [measure::sine_fit $times $signal $freq $from $to 2]
+    # every tone of the run is fitted together, and the first one named is reported
+    set input [lindex [measure::tones_fit $times $source $freqs $from $to 2] 0]
+    set output [lindex [measure::tones_fit $times $out $freqs $from $to 2] 0]
     if {[dict get $input amplitude] == 0.0} {
-        error "$path: no signal at $freq Hz in the source column"
+        error "$path: no signal at [lindex $freqs 0] Hz in the source column"
     }
     set gain [expr {[dict get $output amplitude]/[dict get $input amplitude]}]
     if {$gain == 0.0} {
-        error "$path: no signal at $freq Hz in the output column"
+        error "$path: no signal at [lindex $freqs 0] Hz in the output column"
     }
 
     return [list \

@@ -461,6 +461,105 @@ proc measure::thd {times values freq from to harmonics} {
     return [expr {10.0*log10(max($distortion/$fundamental, 1e-40))}]
 }
 
+# harmonics fitted together over a quadratic drift, so that the tail a tone leaves
+# when it starts inside the high-pass corner does not leak into the harmonics
+proc measure::thd_fit {times values freq from to harmonics} {
+    if {![string is integer -strict $harmonics] || $harmonics < 2} {
+        error "harmonics must be an integer of at least 2, got $harmonics"
+    }
+    lassign [window $times $values $from $to] inside
+    set widest 0.0
+    set t0 [lindex $inside 0]
+    foreach t1 [lrange $inside 1 end] {
+        set widest [expr {max($widest, $t1 - $t0)}]
+        set t0 $t1
+    }
+    if {$harmonics*$freq*$widest > 0.125} {
+        error "harmonic $harmonics at [expr {$harmonics*$freq}] Hz is not well below half the sample rate (widest step $widest s)"
+    }
+
+    set freqs {}
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        lappend freqs [expr {$k*$freq}]
+    }
+    set fits [tones_fit $times $values $freqs $from $to 2]
+    set fundamental [expr {[dict get [lindex $fits 0] amplitude]**2}]
+    set distortion 0.0
+    foreach fit [lrange $fits 1 end] {
+        set distortion [expr {$distortion + [dict get $fit amplitude]**2}]
+    }
+    set largest 0.0
+    foreach y $values {
+        set largest [expr {max($largest, abs($y))}]
+    }
+    if {$fundamental <= (1e-9*$largest)**2} {
+        error "no fundamental at $freq Hz"
+    }
+    return [expr {10.0*log10(max($distortion/$fundamental, 1e-40))}]
+}
+
+# a exp(-(t - from)/tau) + c by least squares, tau searched on a log scale; a decay
+# that is still rising or far slower than the window is refused
+proc measure::decay_fit {times values from to} {
+    lassign [weighted_samples $times $values $from $to] times values weights
+    set length [expr {$to - $from}]
+
+    set residual {{tau} {
+        upvar 1 times times values values weights weights from from
+        set s0 0.0; set s1 0.0; set s2 0.0; set r0 0.0; set r1 0.0; set rr 0.0
+        foreach t $times y $values w $weights {
+            set e [expr {exp(-($t - $from)/$tau)}]
+            set s0 [expr {$s0 + $w}]
+            set s1 [expr {$s1 + $w*$e}]
+            set s2 [expr {$s2 + $w*$e*$e}]
+            set r0 [expr {$r0 + $w*$y}]
+            set r1 [expr {$r1 + $w*$e*$y}]
+            set rr [expr {$rr + $w*$y*$y}]
+        }
+        set det [expr {$s0*$s2 - $s1*$s1}]
+        set a [expr {($s0*$r1 - $s1*$r0)/$det}]
+        set c [expr {($s2*$r0 - $s1*$r1)/$det}]
+        return [list [expr {$rr - $a*$r1 - $c*$r0}] $a $c]
+    }}
+
+    # golden section on log tau between a hundredth and a hundred windows
+    set low [expr {log(0.01*$length)}]
+    set high [expr {log(100.0*$length)}]
+    set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
+    set x1 [expr {$high - $ratio*($high - $low)}]
+    set x2 [expr {$low + $ratio*($high - $low)}]
+    set f1 [lindex [apply $residual [expr {exp($x1)}]] 0]
+    set f2 [lindex [apply $residual [expr {exp($x2)}]] 0]
+    for {set i 0} {$i < 80} {incr i} {
+        if {$f1 < $f2} {
+            set high $x2
+            set x2 $x1
+            set f2 $f1
+            set x1 [expr {$high - $ratio*($high - $low)}]
+            set f1 [lindex [apply $residual [expr {exp($x1)}]] 0]
+        } else {
+            set low $x1
+            set x1 $x2
+            set f1 $f2
+            set x2 [expr {$low + $ratio*($high - $low)}]
+            set f2 [lindex [apply $residual [expr {exp($x2)}]] 0]
+        }
+    }
+    set tau [expr {exp(0.5*($low + $high))}]
+    lassign [apply $residual $tau] rest amplitude offset
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    if {$spread == 0.0 || abs($amplitude) < 1e-3*$spread} {
+        error "no decay within the window: the response is flat"
+    }
+    if {$tau > 99.0*$length} {
+        error "no decay within the window: the fit runs to its longest time constant"
+    }
+    if {$tau < 0.011*$length} {
+        error "no decay within the window: the fit runs to its shortest time constant"
+    }
+    return [dict create tau $tau amplitude $amplitude offset $offset]
+}
+
 proc measure::detrend {times values from to} {
     lassign [weighted_samples $times $values $from $to] times values weights
     set middle [expr {0.5*($from + $to)}]

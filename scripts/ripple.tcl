@@ -6,12 +6,15 @@ measure::command "ripple.tcl FILE FROM TO GAIN PERIOD" 5 5 {
     set to [measure::number $to TO]
     set gain [measure::positive $gain GAIN]
     set period [measure::positive $period PERIOD]
-    lassign [measure::columns $path 2] times out
-    set line [measure::detrend $times $out $from $to]
+    lassign [measure::columns $path 3] times out vref
+    set error [lmap a $out b $vref {expr {$a - $b}}]
 
-    # one volt per second is one millivolt per millisecond
+    # drift between the means of the first and last clock periods, which a periodic ripple
+    # does not move; one volt per second is one millivolt per millisecond
+    set first [measure::mean $times $error $from [expr {$from + $period}]]
+    set last [measure::mean $times $error [expr {$to - $period}] $to]
     return [list \
         ripple_uvpp [expr {[measure::ripple $times $out $from $to $period]/$gain*1e6}] \
-        drift_mv_per_ms [dict get $line slope] \
-        drift_abs_mv_per_ms [expr {abs([dict get $line slope])}]]
+        drift_mv_per_ms [expr {($last - $first)/($to - $from - $period)}] \
+        out_dc_mv [expr {1e3*$last}]]
 }

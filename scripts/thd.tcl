@@ -5,9 +5,6 @@ measure::command "thd.tcl FILE FREQ FROM TO" 4 4 {
     set freq [measure::positive $freq FREQ]
     set from [measure::number $from FROM]
     set to [measure::number $to TO]
-    lassign [measure::columns $path 3] times out idle
-
-    # the idle channel carries the same drift and ripple, so the difference is the signal alone
-    set signal [lmap a $out b $idle {expr {$a - $b}}]
-    return [list thd_db [measure::thd $times $signal $freq $from $to 9]]
+    lassign [measure::columns $path 2] times out
+    return [list thd_db [measure::thd_fit $times $out $freq $from $to 9]]
 }

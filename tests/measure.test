@@ -580,107 +580,159 @@ test worst-7 {a non-number fails} -body {
 
 # bandwidth.tcl
 
-# tones of 0.1 mV through a first-order low pass at 10 kHz and a gain of 200, over a falling drift
-set tone_freqs {1e3 2e3 4e3 6e3 8e3 10e3 12e3 14e3}
-set tone_times [uneven_times 3e-3 0.05e-6 0.3e-6 17]
+# a band pass of gain 200 with a 600 Hz high-pass and a 10 kHz low-pass corner, ten tones of
+# 0.1 mV that start at 0.8 ms and leave a tail, over a falling drift
+set tone_freqs {1e3 2e3 4e3 6e3 8e3 10e3 12e3 14e3 17e3 20e3}
+set tone_times [uneven_times 2.05e-3 0.05e-6 0.3e-6 17]
+
+proc band_gain {f} {
+    set high [expr {$f/600.0}]
+    set low [expr {$f/10e3}]
+    return [expr {200.0*$high/sqrt(1.0 + $high*$high)/sqrt(1.0 + $low*$low)}]
+}
+
+proc band_phase {f} {
+    return [expr {atan(600.0/$f) - atan($f/10e3)}]
+}
+
 set tone_source {}
 set tone_out {}
-set tone_idle {}
 foreach t $tone_times {
     set in 0.9
-    set drift [expr {0.9 - 200.0*($t - 1e-3) + 3e-2*exp(-$t/0.4e-3)}]
-    lappend tone_idle $drift
-    set out $drift
-    foreach f $tone_freqs {
-        set ratio [expr {$f/10e3}]
-        set in [expr {$in + 1e-4*sin(2.0*$pi*$f*$t)}]
-        set out [expr {$out + 200.0*1e-4/sqrt(1.0 + $ratio*$ratio)*sin(2.0*$pi*$f*$t - atan($ratio))}]
+    set out [expr {0.9 - 20.0*($t - 1e-3) + 3e-2*exp(-($t - 0.8e-3)/3e-3)}]
+    if {$t > 0.8e-3} {
+        foreach f $tone_freqs {
+            set in [expr {$in + 1e-4*sin(2.0*$pi*$f*($t - 0.8e-3))}]
+            set out [expr {$out + 1e-4*[band_gain $f]*sin(2.0*$pi*$f*($t - 0.8e-3) + [band_phase $f])}]
+        }
     }
     lappend tone_source $in
     lappend tone_out $out
 }
-set tone_file [write_data tones.dat {time v(src) v(out) v(out_idle)} [list $tone_times $tone_source $tone_out $tone_idle]]
+set tone_file [write_data tones.dat {time v(src) v(out) v(xdut.sum_p) v(xdut.sum_n)} \
+    [list $tone_times $tone_source $tone_out [lmap t $tone_times {expr {0.9}}] [lmap t $tone_times {expr {0.9}}]]]
 
-test bandwidth-1 {a 10 kHz low pass is found near 10 kHz with the in-band gain} -body {
-    set result [figures bandwidth.tcl $tone_file 1e-3 3e-3 {*}$tone_freqs]
-    list [near_relative [dict get $result f3db_hz] 10e3 0.02] [near [dict get $result gain_ref_db] [expr {20.0*log10(200.0/sqrt(1.01))}] 1e-3]
-} -result {ok ok}
+# upper edge 3 dB below the 2 kHz peak, found by bisection on the band pass itself
+set band_peak [expr {20.0*log10([band_gain 2e3])}]
+set low 8e3
+set high 14e3
+for {set i 0} {$i < 60} {incr i} {
+    set middle [expr {0.5*($low + $high)}]
+    if {20.0*log10([band_gain $middle]) > $band_peak - 3.0} {
+        set low $middle
+    } else {
+        set high $middle
+    }
+}
+set band_edge $low
+
+test bandwidth-1 {the upper edge is read against the passband peak, not the first tone} -body {
+    set result [figures bandwidth.tcl $tone_file 1e-3 2e-3 {*}$tone_freqs]
+    list [near_relative [dict get $result f3db_hz] $band_edge 0.01] \
+        [near [dict get $result gain_peak_db] $band_peak 1e-3] \
+        [near [dict get $result f_peak_hz] 2e3 0.0]
+} -result {ok ok ok}
+
+test bandwidth-5 {read against the first tone, the edge would lie 15 % higher} -body {
+    expr {$band_edge < 0.9*12.9e3}
+} -result 1
 
 test bandwidth-2 {source and output swapped never falls, so it fails} -body {
-    set swapped [write_data tones_swapped.dat {time v(out) v(src) v(out_idle)} [list $tone_times $tone_out $tone_source $tone_idle]]
-    fails bandwidth.tcl $swapped 1e-3 3e-3 {*}$tone_freqs
+    set swapped [write_data tones_swapped.dat {time v(out) v(src)} [list $tone_times $tone_out $tone_source]]
+    fails bandwidth.tcl $swapped 1e-3 2e-3 {*}$tone_freqs
 } -result failed
 
 test bandwidth-3 {falling tone frequencies fail} -body {
-    fails bandwidth.tcl $tone_file 1e-3 3e-3 {*}[lreverse $tone_freqs]
+    fails bandwidth.tcl $tone_file 1e-3 2e-3 {*}[lreverse $tone_freqs]
 } -result failed
 
 test bandwidth-4 {a garbled file fails} -body {
     fails bandwidth.tcl [file join $cases garbled.dat] 1e-3 3e-3 1e3 2e3
 } -result failed
 
+test bandwidth-6 {a peak at the last tone has no edge above it, so it fails} -body {
+    fails bandwidth.tcl $tone_file 1e-3 2e-3 1e3 2e3
+} -result failed
+
 # channel.tcl
 
-set times [uneven_times 3e-3 0.2e-6 1.0e-6 16]
+set times [uneven_times 2.05e-3 0.2e-6 1.0e-6 16]
 set omega [expr {2.0*$pi*1e3}]
-set channel_file [write_data channel.dat {time v(src) v(out) v(out_idle) v(sum_p) v(sum_n)} [list \
-    $times \
-    [lmap t $times {expr {1e-3*sin($omega*$t)}}] \
-    [lmap t $times {expr {0.85 - 50.0*($t - 2e-3)**2 - 0.2*sin($omega*$t + 0.1) + 1e-3*sin(200.0*$omega*$t)}}] \
-    [lmap t $times {expr {0.85 - 50.0*($t - 2e-3)**2 + 1e-3*sin(200.0*$omega*$t)}}] \
+set channel_source [lmap t $times {expr {0.9 + 1e-4*sin($omega*$t) + 1e-4*sin(2.0*$omega*$t)}}]
+set channel_out [lmap t $times {expr {0.85 - 50.0*($t - 1.5e-3)**2 + 3e-2*exp(-$t/3e-3) + 0.02*sin($omega*$t + 0.1) + 0.015*sin(2.0*$omega*$t - 0.4) + 1e-3*sin(200.0*$omega*$t)}}]
+set channel_file [write_data channel.dat {time v(src) v(out) v(sum_p) v(sum_n)} [list \
+    $times $channel_source $channel_out \
     [lmap t $times {expr {0.9 + 1e-4*sin($omega*$t)}}] \
     [lmap t $times {expr {0.95 + 2e-3*$t}}]]]
 
-test channel-1 {gain, equivalent capacitance and levels} -body {
-    set result [figures channel.tcl $channel_file 1e3 1e-3 3e-3 10e-12 30e-15]
-    list [near [dict get $result gain_db] [expr {20.0*log10(200.0)}] 1e-4] \
-        [near [dict get $result c_eq_ff] 20.0 1e-3] \
-        [near [dict get $result out_dc] [expr {0.85 - 50.0*(1e-3)**2/3.0}] 1e-5] \
+test channel-1 {gain at the first tone named, equivalent capacitance and levels} -body {
+    set result [figures channel.tcl $channel_file 1e-3 2e-3 10e-12 30e-15 1e3 2e3]
+    set out_mean [expr {0.85 - 50.0*((0.5e-3)**3 + (0.5e-3)**3)/3.0/1e-3 + 3e-2*3e-3*(exp(-1.0/3.0) - exp(-2.0/3.0))/1e-3}]
+    list [near [dict get $result gain_db] [expr {20.0*log10(200.0)}] 0.01] \
+        [near [dict get $result c_eq_ff] 20.0 0.1] \
+        [near [dict get $result out_dc] $out_mean 1e-5] \
         [near [dict get $result sum_p_dc] 0.9 1e-6] \
-        [near [dict get $result sum_n_dc] [expr {0.95 + 2e-3*2e-3}] 1e-6]
+        [near [dict get $result sum_n_dc] [expr {0.95 + 2e-3*1.5e-3}] 1e-6]
 } -result {ok ok ok ok ok}
 
-test channel-7 {the idle channel is subtracted, not added} -body {
-    set swapped [write_data channel_swapped.dat {time v(src) v(out) v(out_idle) v(sum_p) v(sum_n)} [list \
-        $times \
-        [lmap t $times {expr {1e-3*sin($omega*$t)}}] \
-        [lmap t $times {expr {0.85 + 0.1*sin($omega*$t)}}] \
-        [lmap t $times {expr {0.85 - 0.1*sin($omega*$t)}}] \
-        [lmap t $times {expr {0.9}}] \
-        [lmap t $times {expr {0.9}}]]]
-    near [dict get [figures channel.tcl $swapped 1e3 1e-3 3e-3 10e-12 30e-15] gain_db] [expr {20.0*log10(200.0)}] 1e-4
+test channel-7 {the second tone named gives its own gain, so the order matters} -body {
+    near [dict get [figures channel.tcl $channel_file 1e-3 2e-3 10e-12 30e-15 2e3 1e3] gain_db] [expr {20.0*log10(150.0)}] 0.01
+} -result ok
+
+test channel-8 {source and output swapped give the inverse gain} -body {
+    set swapped [write_data channel_swapped.dat {time v(out) v(src) v(sum_p) v(sum_n)} [list \
+        $times $channel_out $channel_source [lmap t $times {expr {0.9}}] [lmap t $times {expr {0.9}}]]]
+    near [dict get [figures channel.tcl $swapped 1e-3 2e-3 10e-12 30e-15 1e3 2e3] gain_db] [expr {-20.0*log10(200.0)}] 0.01
 } -result ok
 
 test channel-2 {a file with too few columns fails} -body {
-    fails channel.tcl [file join $cases two_columns.dat] 1e3 0 1e-3 10e-12 30e-15
+    fails channel.tcl [file join $cases two_columns.dat] 0 1e-3 10e-12 30e-15 1e3
 } -result failed
 
 test channel-3 {a nan in the data fails} -body {
-    fails channel.tcl [file join $cases nan.dat] 1e3 0 1e-3 10e-12 30e-15
+    fails channel.tcl [file join $cases nan.dat] 0 1e-3 10e-12 30e-15 1e3
 } -result failed
 
 test channel-4 {a missing file fails} -body {
-    fails channel.tcl [file join $cases no_such_file.dat] 1e3 1e-3 3e-3 10e-12 30e-15
+    fails channel.tcl [file join $cases no_such_file.dat] 1e-3 2e-3 10e-12 30e-15 1e3
 } -result failed
 
 test channel-5 {a non-numeric argument fails} -body {
-    fails channel.tcl $channel_file 1kHz 1e-3 3e-3 10e-12 30e-15
+    fails channel.tcl $channel_file 1e-3 2e-3 10e-12 30e-15 1kHz
 } -result failed
 
 test channel-6 {a missing argument fails} -body {
-    fails channel.tcl $channel_file 1e3 1e-3 3e-3 10e-12
+    fails channel.tcl $channel_file 1e-3 2e-3 10e-12 30e-15
 } -result failed
 
 # thd.tcl
 
-set times [uneven_times 1.5e-3 0.1e-6 1.0e-6 17]
+set times [uneven_times 2.05e-3 0.1e-6 1.0e-6 17]
 set omega [expr {2.0*$pi*2e3}]
 
+test thd-fit-1 {a 1 % third harmonic over a slow tail and a ramp} -body {
+    set values [lmap t $times {expr {0.9 - 80.0*$t + 5e-2*exp(-$t/3e-3) + 0.3*sin($omega*$t) - 0.003*sin(3.0*$omega*$t)}}]
+    near [measure::thd_fit $times $values 2e3 1e-3 2e-3 9] -40.0 0.05
+} -result ok
+
+test thd-fit-2 {the same tail spoils the harmonic projection without the trend} -body {
+    set values [lmap t $times {expr {0.9 - 80.0*$t + 5e-2*exp(-$t/3e-3) + 0.3*sin($omega*$t) - 0.003*sin(3.0*$omega*$t)}}]
+    expr {abs([measure::thd $times $values 2e3 1e-3 2e-3 9] + 40.0) > 1.0}
+} -result 1
+
+test thd-fit-3 {second and fifth harmonics add in power} -body {
+    set values [lmap t $times {expr {0.3*sin($omega*$t) + 0.003*sin(2.0*$omega*$t) + 0.003*cos(5.0*$omega*$t)}}]
+    near [measure::thd_fit $times $values 2e3 1e-3 2e-3 9] [expr {-40.0 + 10.0*log10(2.0)}] 0.05
+} -result ok
+
+test thd-fit-4 {no fundamental fails} -body {
+    measure::thd_fit $times [lmap t $times {expr {0.9}}] 2e3 1e-3 2e-3 9
+} -returnCodes error -match glob -result {*no fundamental*}
+
 test thd-script-1 {a 1 % third harmonic through the file} -body {
-    set path [write_data thd.dat {time v(out) v(out_idle)} [list $times \
-        [lmap t $times {expr {0.9 - 80.0*$t + 0.3*sin($omega*$t) - 0.003*sin(3.0*$omega*$t) + 2e-3*exp(-$t/0.3e-3)}}] \
-        [lmap t $times {expr {0.9 - 80.0*$t + 2e-3*exp(-$t/0.3e-3)}}]]]
-    near [dict get [figures thd.tcl $path 2e3 0.5e-3 1.5e-3] thd_db] -40.0 0.1
+    set path [write_data thd.dat {time v(out)} [list $times \
+        [lmap t $times {expr {0.9 - 80.0*$t + 0.3*sin($omega*$t) - 0.003*sin(3.0*$omega*$t) + 2e-2*exp(-$t/3e-3)}}]]]
+    near [dict get [figures thd.tcl $path 2e3 1e-3 2e-3] thd_db] -40.0 0.05
 } -result ok
 
 test thd-script-2 {a garbled file fails} -body {
@@ -688,20 +740,29 @@ test thd-script-2 {a garbled file fails} -body {
 } -result failed
 
 test thd-script-3 {a window of a fraction of a period fails} -body {
-    set path [write_data thd.dat {time v(out) v(out_idle)} [list $times [lmap t $times {expr {sin($omega*$t)}}] [lmap t $times {expr {0.0}}]]]
-    fails thd.tcl $path 2e3 0.5e-3 1.2e-3
+    set path [write_data thd.dat {time v(out)} [list $times [lmap t $times {expr {sin($omega*$t)}}]]]
+    fails thd.tcl $path 2e3 1e-3 1.7e-3
 } -result failed
 
 # ripple.tcl
 
-set times [uneven_times 1e-3 0.05e-6 0.5e-6 18]
+set times [uneven_times 1.06e-3 0.01e-6 0.1e-6 18]
 set omega [expr {2.0*$pi*200e3}]
 
-test ripple-script-1 {ripple referred to the input and drift in mV/ms} -body {
-    set path [write_data ripple.dat {time v(out)} [list $times [lmap t $times {expr {0.9 - 0.4*$t + 1e-3*cos($omega*($t - 0.6e-3))}}]]]
-    set result [figures ripple.tcl $path 0.2e-3 0.9e-3 200 5e-6]
-    list [near_relative [dict get $result ripple_uvpp] 10.0 5e-3] [near [dict get $result drift_mv_per_ms] -0.4 5e-3] [near [dict get $result drift_abs_mv_per_ms] 0.4 5e-3]
+test ripple-script-1 {ripple referred to the input, drift in mV/ms and the output level} -body {
+    set path [write_data ripple.dat {time v(out) v(vref)} [list $times \
+        [lmap t $times {expr {0.905 - 0.4*($t - 1.05e-3) + 1e-3*cos($omega*($t - 0.6e-3))}}] \
+        [lmap t $times {expr {0.9}}]]]
+    set result [figures ripple.tcl $path 0.85e-3 1.05e-3 200 5e-6]
+    list [near_relative [dict get $result ripple_uvpp] 10.0 5e-3] [near [dict get $result drift_mv_per_ms] -0.4 0.01] \
+        [near [dict get $result out_dc_mv] [expr {5.0 + 0.4*2.5e-3}] 0.02]
 } -result {ok ok ok}
+
+test ripple-script-4 {an output below vref gives a negative level, so the sign is kept} -body {
+    set path [write_data ripple.dat {time v(out) v(vref)} [list $times \
+        [lmap t $times {expr {0.88}}] [lmap t $times {expr {0.9}}]]]
+    near [dict get [figures ripple.tcl $path 0.85e-3 1.05e-3 200 5e-6] out_dc_mv] -20.0 1e-6
+} -result ok
 
 test ripple-1 {a triangle of 2 mVpp rides through a fast exponential settling at any phase} -body {
     set fine [uneven_times 1e-3 0.01e-6 0.05e-6 21]
@@ -716,16 +777,89 @@ test ripple-2 {a window shorter than a period fails} -body {
 } -returnCodes error -match glob -result {*shorter than one clock period*}
 
 test ripple-3 {a window that needs data beyond the end fails} -body {
-    measure::ripple $times [lmap t $times {expr {0.9}}] 0.2e-3 1e-3 5e-6
+    measure::ripple $times [lmap t $times {expr {0.9}}] 0.2e-3 1.06e-3 5e-6
 } -returnCodes error -match glob -result {*outside the data*}
 
 test ripple-script-2 {a zero gain fails} -body {
-    set path [write_data ripple.dat {time v(out)} [list $times [lmap t $times {expr {0.9}}]]]
-    fails ripple.tcl $path 0.2e-3 0.9e-3 0 5e-6
+    set path [write_data ripple.dat {time v(out) v(vref)} [list $times [lmap t $times {expr {0.9}}] [lmap t $times {expr {0.9}}]]]
+    fails ripple.tcl $path 0.85e-3 1.05e-3 0 5e-6
 } -result failed
 
 test ripple-script-3 {a row of the wrong width fails} -body {
     fails ripple.tcl [file join $cases wrong_width.dat] 0 1e-8 200 5e-6
+} -result failed
+
+test ripple-script-5 {a file without the vref column fails} -body {
+    set path [write_data ripple.dat {time v(out)} [list $times [lmap t $times {expr {0.9}}]]]
+    fails ripple.tcl $path 0.85e-3 1.05e-3 200 5e-6
+} -result failed
+
+# decay fit and step.tcl
+
+set times [uneven_times 2.2e-3 0.1e-6 1.0e-6 23]
+
+test decay-1 {time constant, amplitude and offset of a known decay} -body {
+    set values [lmap t $times {expr {$t < 0.9e-3 ? 0.0 : 0.1*exp(-($t - 0.95e-3)/2e-3) + 3e-3}}]
+    set fit [measure::decay_fit $times $values 0.95e-3 2.2e-3]
+    list [near_relative [dict get $fit tau] 2e-3 1e-3] [near [dict get $fit amplitude] 0.1 1e-4] [near [dict get $fit offset] 3e-3 1e-4]
+} -result {ok ok ok}
+
+test decay-2 {a fast decay beside a slow one is told apart, short first and long last} -body {
+    set short [lmap t $times {expr {0.05*exp(-($t - 0.95e-3)/0.2e-3)}}]
+    set long [lmap t $times {expr {0.05*exp(-($t - 0.95e-3)/5e-3)}}]
+    list [near_relative [dict get [measure::decay_fit $times $short 0.95e-3 2.2e-3] tau] 0.2e-3 1e-3] \
+        [near_relative [dict get [measure::decay_fit $times $long 0.95e-3 2.2e-3] tau] 5e-3 1e-3]
+} -result {ok ok}
+
+test decay-3 {a growing exponential fails} -body {
+    measure::decay_fit $times [lmap t $times {expr {1e-3*exp($t/0.3e-3)}}] 0.95e-3 2.2e-3
+} -returnCodes error -match glob -result {*no decay within the window*}
+
+test decay-4 {a flat line fails} -body {
+    measure::decay_fit $times [lmap t $times {expr {0.9}}] 0.95e-3 2.2e-3
+} -returnCodes error -match glob -result {*flat*}
+
+test step-script-1 {the corner from the decay of the response against the idle copy} -body {
+    set idle [lmap t $times {expr {0.9 + 0.05*exp(-$t/1e-3) + 1e-3*sin(2.0*$pi*200e3*$t)}}]
+    set out [lmap t $times i $idle {expr {$i + ($t < 0.9e-3 ? 0.0 : 0.1*exp(-($t - 0.9e-3)/2e-3))}}]
+    set path [write_data step.dat {time v(out) v(out_idle)} [list $times $out $idle]]
+    set result [figures step.tcl $path 0.95e-3 2.2e-3]
+    list [near_relative [dict get $result f_hp_hz] [expr {1.0/(2.0*$pi*2e-3)}] 2e-3] \
+        [near [dict get $result step_mv] [expr {100.0*exp(-0.05/2.0)}] 0.05]
+} -result {ok ok}
+
+test step-script-2 {out and idle swapped give a negative step of the same corner} -body {
+    set idle [lmap t $times {expr {0.9}}]
+    set out [lmap t $times {expr {0.9 + ($t < 0.9e-3 ? 0.0 : 0.1*exp(-($t - 0.9e-3)/2e-3))}}]
+    set path [write_data step.dat {time v(out) v(out_idle)} [list $times $idle $out]]
+    set result [figures step.tcl $path 0.95e-3 2.2e-3]
+    list [near_relative [dict get $result f_hp_hz] [expr {1.0/(2.0*$pi*2e-3)}] 2e-3] [expr {[dict get $result step_mv] < 0.0}]
+} -result {ok 1}
+
+test step-script-3 {a garbled file fails} -body {
+    fails step.tcl [file join $cases garbled.dat] 0 5e-9
+} -result failed
+
+test step-script-4 {a missing idle column fails} -body {
+    fails step.tcl [file join $cases two_columns.dat] 0 5e-9
+} -result failed
+
+# held.tcl
+
+test held-1 {a run that found its DC solution passes} -body {
+    dict get [figures held.tcl [file join $cases held_dc.log]] held_dc_solution
+} -result 1
+
+test held-2 {a run that took the transient fallback fails} -body {
+    fails held.tcl [file join $cases held_fallback.log]
+} -result failed
+
+test held-3 {a log of a run that never reached an analysis fails} -body {
+    fails held.tcl [file join $cases empty.dat]
+} -result failed
+
+test held-4 {a missing log fails} -body {
+    fails held.tcl [file join $cases no_such_file.log]
 } -result failed
 
 # loop.tcl

@@ -17,6 +17,8 @@ C {ipin.sym} -600 -130 0 0 {name=p_vbn lab=vbn}
 C {ipin.sym} -600 -100 0 0 {name=p_vbp lab=vbp}
 C {ipin.sym} -600 -70 0 0 {name=p_vcp lab=vcp}
 C {ipin.sym} -600 -40 0 0 {name=p_vcn lab=vcn}
+C {ipin.sym} -600 -10 0 0 {name=p_trim_p lab=trim_p}
+C {ipin.sym} -600 20 0 0 {name=p_trim_n lab=trim_n}
 C {chopper.sym} -300 0 0 0 {name=xin}
 C {lab_pin.sym} -380 -100 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 -80 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -42,7 +44,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 120 -30 0 1 {name=l11 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 120 -30 0 1 {name=l11 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 80 0 0 0 {name=l12 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 120 30 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 0 0 1 {name=l14 sig_type=std_logic lab=vss}
@@ -60,7 +62,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l15 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 420 -30 0 1 {name=l15 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 380 0 0 0 {name=l16 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 420 30 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l18 sig_type=std_logic lab=vss}
@@ -182,7 +184,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l49 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 1180 0 0 0 {name=l50 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1220 30 0 1 {name=l51 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 1220 30 0 1 {name=l51 sig_type=std_logic lab=trim_p}
 C {lab_pin.sym} 1220 0 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {weak inversion, low vdsat} 1140 45 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MC4
@@ -200,7 +202,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l53 sig_type=std_logic lab=ota_out}
 C {lab_pin.sym} 1480 0 0 0 {name=l54 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1520 30 0 1 {name=l55 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1520 30 0 1 {name=l55 sig_type=std_logic lab=trim_n}
 C {lab_pin.sym} 1520 0 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {weak inversion, low vdsat} 1440 45 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MM1a
@@ -216,7 +218,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l57 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 1220 220 0 1 {name=l57 sig_type=std_logic lab=trim_p}
 C {lab_pin.sym} 1180 250 0 0 {name=l58 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 1220 280 0 1 {name=l59 sig_type=std_logic lab=m1_1}
 C {lab_pin.sym} 1220 250 0 1 {name=l60 sig_type=std_logic lab=vss}
@@ -288,7 +290,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 1 {name=l73 sig_type=std_logic lab=m2}
+C {lab_pin.sym} 1520 220 0 1 {name=l73 sig_type=std_logic lab=trim_n}
 C {lab_pin.sym} 1480 250 0 0 {name=l74 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 1520 280 0 1 {name=l75 sig_type=std_logic lab=m2_1}
 C {lab_pin.sym} 1520 250 0 1 {name=l76 sig_type=std_logic lab=vss}
@@ -403,3 +405,39 @@ device="wire load"}
 C {lab_pin.sym} 2620 -330 0 1 {name=l101 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2620 -270 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {wire estimate} 2560 -255 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -150 0 0 {name=MK1
+W=100
+L=0.5
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 120 -180 0 1 {name=lk1a sig_type=std_logic lab=fp}
+C {lab_pin.sym} 80 -150 0 0 {name=lk1b sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 120 -120 0 1 {name=lk1c sig_type=std_logic lab=dp}
+C {lab_pin.sym} 120 -150 0 1 {name=lk1d sig_type=std_logic lab=vss}
+T {pair cascode keeps the folding swing off the pair's cgd, wide lvt for pair vds} 40 -105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -150 0 0 {name=MK2
+W=100
+L=0.5
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 1 {name=lk2a sig_type=std_logic lab=fn}
+C {lab_pin.sym} 380 -150 0 0 {name=lk2b sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 420 -120 0 1 {name=lk2c sig_type=std_logic lab=dn}
+C {lab_pin.sym} 420 -150 0 1 {name=lk2d sig_type=std_logic lab=vss}
+T {pair cascode keeps the folding swing off the pair's cgd, wide lvt for pair vds} 340 -105 0 0 0.2 0.2 {}

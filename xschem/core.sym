@@ -20,6 +20,8 @@ B 5 -82.5 97.5 -77.5 102.5 {name=vbn dir=in}
 B 5 -82.5 117.5 -77.5 122.5 {name=vbp dir=in}
 B 5 -82.5 137.5 -77.5 142.5 {name=vcp dir=in}
 B 5 -82.5 157.5 -77.5 162.5 {name=vcn dir=in}
+B 5 77.5 97.5 82.5 102.5 {name=trim_p dir=in}
+B 5 77.5 117.5 82.5 122.5 {name=trim_n dir=in}
 L 4 -80 -120 -60 -120 {}
 T {vdd} -55 -126 0 0 0.2 0.2 {}
 L 4 -80 -100 -60 -100 {}
@@ -46,5 +48,9 @@ L 4 -80 140 -60 140 {}
 T {vcp} -55 134 0 0 0.2 0.2 {}
 L 4 -80 160 -60 160 {}
 T {vcn} -55 154 0 0 0.2 0.2 {}
+L 4 60 100 80 100 {}
+T {trim_p} 55 94 0 1 0.2 0.2 {}
+L 4 60 120 80 120 {}
+T {trim_n} 55 114 0 1 0.2 0.2 {}
 T {@symname} -40 185 0 0 0.25 0.25 {}
 T {@name} -40 -165 0 0 0.25 0.25 {}
