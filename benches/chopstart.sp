@@ -16,7 +16,7 @@ vsettle settle_s 0 pwl(0 {vdd} 50u {vdd} 50.005u 0 100u 0 100.005u {vdd} 260u {v
 rsettle settle_s settle 1k
 vrelease release_s 0 pwl(0 0 260u 0 260.005u {vdd} 900u {vdd} 900.005u 0)
 rrelease release_s release 1k
-vacquire acquire_s 0 pwl(0 0 500u 0 500.005u {vdd} 900u {vdd} 900.005u 0)
+vacquire acquire_s 0 pwl(0 0 500u 0 500.005u {vdd} 1300u {vdd} 1300.005u 0)
 racquire acquire_s acquire 1k
 
 vsrc src 0 0.9
@@ -25,13 +25,13 @@ xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 
 .save v(out) v(vref)
-.tran 0.1u 1.0m 0 0.1u
+.tran 0.1u 1.4m 0 0.1u
 
 .control
 run
 let offset = v(out) - v(vref)
 meas tran held_v avg offset from=80u to=100u
-meas tran record_v avg offset from=995u to=1000u
+meas tran record_v avg offset from=1395u to=1400u
 let out_held_mv = held_v*1e3
 let out_start_mv = record_v*1e3
 print out_held_mv out_start_mv

@@ -15,19 +15,19 @@ cload out 0 0.5p
 .ends idle_channel
 
 * reference, clock and the start sequence of the clock control, each behind its own impedance
-* settle 32 periods, release alone 48, release with acquire 80, then record from 160 periods
-.subckt drive vdd vref clk settle release acquire start=0 period=5u
-.param t0={start*period}
-.param t_settle={t0+32*period}
-.param t_acquire={t0+80*period}
-.param t_record={t0+160*period}
+* settle 32 periods, release alone 48, release with acquire 80, acquire alone 80, then record
+.subckt drive vdd vref clk settle release acquire period=5u
+.param t_settle={32*period}
+.param t_acquire={80*period}
+.param t_hold={160*period}
+.param t_record={240*period}
 vref vref_s 0 0.9
 rref vref_s vref 1k
-vclk clk_s 0 pulse(0 {vdd} {t0} 5n 5n {period/2-5n} {period})
+vclk clk_s 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclk clk_s clk 1k
 vsettle settle_s 0 pwl(0 {vdd} {t_settle} {vdd} {t_settle+5n} 0)
 rsettle settle_s settle 1k
-vrelease release_s 0 pwl(0 0 {t_settle} 0 {t_settle+5n} {vdd} {t_record} {vdd} {t_record+5n} 0)
+vrelease release_s 0 pwl(0 0 {t_settle} 0 {t_settle+5n} {vdd} {t_hold} {vdd} {t_hold+5n} 0)
 rrelease release_s release 1k
 vacquire acquire_s 0 pwl(0 0 {t_acquire} 0 {t_acquire+5n} {vdd} {t_record} {vdd} {t_record+5n} 0)
 racquire acquire_s acquire 1k

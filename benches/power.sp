@@ -12,12 +12,12 @@ xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 
 .save v(vdd) i(vdd)
-.tran 0.1u 0.9m 0 0.1u
+.tran 0.1u 1.3m 0 0.1u
 
 .control
 run
 let supply = -v(vdd)*i(vdd)
-meas tran supply_w avg supply from=820u to=900u
+meas tran supply_w avg supply from=1220u to=1300u
 let power_uw = supply_w*1e6
 print power_uw
 .endc

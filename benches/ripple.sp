@@ -12,7 +12,7 @@ xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 
 .save v(out) v(vref)
-.tran 0.1u 1.06m 0 0.1u
+.tran 0.1u 1.46m 0 0.1u
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@ Macuvo high-pass corner from a 0.5 mV input step in record
 
 vdd vdd 0 {vdd}
 xdrive vdd vref clk settle release acquire drive
-vsrc src 0 pwl(0 0.9 900u 0.9 900.01u 0.9005)
+vsrc src 0 pwl(0 0.9 1300u 0.9 1300.01u 0.9005)
 xelectrode src inp vref inn electrode
 xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
@@ -15,13 +15,13 @@ cload out 0 0.5p
 * acquire to record, which would otherwise read as part of the decay
 xidle vdd vref clk settle release acquire out_idle idle_channel
 
-.save v(out) v(out_idle)
-.tran 0.2u 2.2m 0 0.2u
+.save v(out) v(out_idle) v(vref)
+.tran 0.2u 2.6m 0 0.2u
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata step.dat v(out) v(out_idle)
+wrdata step.dat v(out) v(out_idle) v(vref)
 .endc
 .end

@@ -6,13 +6,13 @@ Macuvo distortion for 3 mVpp at 2 kHz from the start of record
 
 vdd vdd 0 {vdd}
 xdrive vdd vref clk settle release acquire drive
-vsrc src 0 dc 0.9 sin(0.9 1.5m 2k 800u)
+vsrc src 0 dc 0.9 sin(0.9 1.5m 2k 1200u)
 xelectrode src inp vref inn electrode
 xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 
 .save v(out)
-.tran 0.2u 2m 0 0.2u
+.tran 0.2u 2.4m 0 0.2u
 
 .control
 set wr_singlescale

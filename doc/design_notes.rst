@@ -79,6 +79,21 @@ The fix is at the cause. An NMOS cascode (nfet_01v8_lvt, 100/0.5) now sits on ea
 
 These block and channel runs were made by hand with ngspice in the compatibility mode that signoff uses (``set ngbehavior=hsa``). Hand runs without it give the kit's devices different currents. In that mode the folded cascode's PMOS sources carried less than half the tail current, so the cascodes were starved and the folding nodes collapsed to 0.12 V. That result was an artefact of the missing mode, not of the circuit.
 
+Release bench resolution
+------------------------
+
+The first release bench gave -0.12 pA at tt, +1.28 pA at ss and -0.65 pA at ff, but changing the time step by a factor of four moved the figures by about 0.4 pA. ngspice's default abstol is 1 pA, as large as the average being measured. The bench now sets abstol to 1e-16 A, chgtol to 1e-20 C and vntol to 10 nV, limits the step to 1 ns and averages over two whole clock periods between mid-phase points, and changing step and window then moves the result by about 0.1 pA. With that bench the element gave -0.85 pA at tt, +0.53 pA at ss and -1.95 pA at ff (hand runs in the signoff compatibility mode). The ff error grows with the square of the triangle's amplitude and keeps its sign when the triangle is inverted, so it comes from the curvature with voltage of the charge that the ota_out-side switch injects, not from the sampling instants, which fall 12 ns after the turning points on both phases. Slower gate edges moved the error between corners without removing it.
+
+Bounded pseudo-resistor
+-----------------------
+
+The first cut's 24 stacked diode-connected pfets give about 1700 TOhm at tt, so with the clock held the channel has no usable DC path across Cf. ngspice needs its transient fallback for the held operating point, and ota_out rests about 0.45 V below vref at tt and ss. A single minimum pfet cannot be biased from a plain diode replica, because its p+ junction alone conducts 1.6 pS at ff and 70 C and 15.6 fS at tt, and a replica at femtoamperes is not possible. A level-shifted element, each half's gate referenced to its outer terminal through a diode, a follower and a diode, gave 2.4 TOhm at tt, 9.2 TOhm at ss and 0.64 TOhm at ff with ideal bias currents, a spread of 14 because the kit scales each corner's threshold shift with total device width, so narrow elements and wide shifter devices do not track. A shifter whose first device is a diode on the summing node draws its bias from that node, so the shifters are referenced to vref and to ota_out instead.
+
+Servo first cut and the hand-off to record
+------------------------------------------
+
+The first servo was a switched-capacitor integrator with a return-to-zero proportional path, running while acquire was high with the release elements in place and holding in record. With release in place the plant from trim current to output is about 2 MOhm flat to several kHz, and the acquire loop settled with a time constant near 106 us. In record the plant is 361 MOhm with a 3 ms pole, so the release loop gain is about 180, and every error left when release opens is multiplied by it. In the whole channel at tt, acquire ended 18 mV off (the integrator started at +85 nA of trim from the DC operating point), and in record the output ran to 0.58 V above vref within 0.5 ms. A record integrator slow enough to keep its crossover at a tenth of the 54 Hz corner needs f_clk Cs/Ci near 1e-6 or a transconductor near 0.35 pS at the required trim range of +/-90 nA, which cannot be built. The start sequence therefore gained a step in which the servo keeps running with release open (acquire alone), so that the hand-off to the record plant is made inside the loop, and the servo resets its integrator during settle. The held-clock .noise of the first servo gave 51 uVrms input-referred from its integrator amplifier, against a hand estimate near 0.2 uVrms; the cause is not found yet.
+
 Pseudo-resistor of four elements too low at ff
 ----------------------------------------------
 

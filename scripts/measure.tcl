@@ -632,6 +632,33 @@ proc measure::integral_to {times values area x} {
     return [expr {[lindex $area $i] + 0.5*$dx*([lindex $values $i] + [value_at $times $values $x])}]
 }
 
+# excursion beyond the settled value, on the far side from the largest excursion and after
+# it, as a percentage of that excursion; the settled value is the mean of the last
+# twentieth of the window, so a loop that settles to its own offset shows no overshoot
+proc measure::overshoot {times values from to} {
+    set final [mean $times $values [expr {$to - 0.05*($to - $from)}] $to]
+    lassign [window $times $values $from $to] times values
+    set peak 0.0
+    set index 0
+    set i 0
+    foreach y $values {
+        set y [expr {$y - $final}]
+        if {abs($y) > abs($peak)} {
+            set peak $y
+            set index $i
+        }
+        incr i
+    }
+    if {$peak == 0.0} {
+        error "no excursion in the window $from to $to s"
+    }
+    set opposite 0.0
+    foreach y [lrange $values $index end] {
+        set opposite [expr {max($opposite, -($y - $final)*($peak > 0.0 ? 1.0 : -1.0))}]
+    }
+    return [expr {100.0*$opposite/abs($peak)}]
+}
+
 proc measure::settle_time {times values final tolerance from} {
     check_series $times $values
     if {$final == 0.0} {

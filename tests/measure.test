@@ -844,6 +844,56 @@ test step-script-4 {a missing idle column fails} -body {
     fails step.tcl [file join $cases two_columns.dat] 0 5e-9
 } -result failed
 
+# overshoot and servo.tcl
+
+set times [uneven_times 1.3e-3 0.1e-6 1.0e-6 29]
+
+proc damped {t start level zeta omega} {
+    if {$t < $start} {
+        return 0.0
+    }
+    set damped_omega [expr {$omega*sqrt(1.0 - $zeta*$zeta)}]
+    set u [expr {$t - $start}]
+    return [expr {$level*exp(-$zeta*$omega*$u)*(cos($damped_omega*$u) + $zeta/sqrt(1.0 - $zeta*$zeta)*sin($damped_omega*$u))}]
+}
+
+test overshoot-1 {a decaying error with damping 0.5 overshoots by 16.3 %, either sign} -body {
+    set expected [expr {100.0*exp(-0.5*$pi/sqrt(0.75))}]
+    list [near [measure::overshoot $times [lmap t $times {damped $t 0.4e-3 0.1 0.5 6e4}] 0.4e-3 0.8e-3] $expected 0.3] \
+        [near [measure::overshoot $times [lmap t $times {damped $t 0.4e-3 -0.1 0.5 6e4}] 0.4e-3 0.8e-3] $expected 0.3]
+} -result {ok ok}
+
+test overshoot-2 {a monotonic decay gives zero} -body {
+    near [measure::overshoot $times [lmap t $times {expr {$t < 0.4e-3 ? 0.0 : 0.05*exp(-($t - 0.4e-3)/50e-6)}}] 0.4e-3 0.8e-3] 0.0 0.05
+} -result ok
+
+test overshoot-4 {a decay that passes zero to settle at an offset of the other sign is no overshoot} -body {
+    near [measure::overshoot $times [lmap t $times {expr {$t < 0.4e-3 ? 0.0 : 0.05*exp(-($t - 0.4e-3)/50e-6) - 2e-3}}] 0.4e-3 0.8e-3] 0.0 0.05
+} -result ok
+
+test overshoot-3 {no excursion fails} -body {
+    measure::overshoot $times [lmap t $times {expr {0.0}}] 0.4e-3 0.8e-3
+} -returnCodes error -match glob -result {*no excursion*}
+
+test servo-script-1 {each mode is judged in its own window, a settled offset is no overshoot, and the record level keeps its sign} -body {
+    set out [lmap t $times {expr {0.9 + [damped $t 0.4e-3 0.1 0.5 6e4] + ($t < 0.8e-3 ? 0.0 : 0.02*exp(-($t - 0.8e-3)/40e-6) - 2e-3)}}]
+    set path [write_data step.dat {time v(out) v(out_idle) v(vref)} [list $times $out $out [lmap t $times {expr {0.9}}]]]
+    set result [figures servo.tcl $path 0.4e-3 0.8e-3 1.2e-3]
+    list [near [dict get $result acquire_overshoot_pct] [expr {100.0*exp(-0.5*$pi/sqrt(0.75))}] 0.3] \
+        [near [dict get $result handoff_overshoot_pct] 0.0 0.05] \
+        [near [dict get $result handoff_peak_mv] 18.0 0.5] \
+        [near [dict get $result record_start_mv] -2.0 0.01]
+} -result {ok ok ok ok}
+
+test servo-script-2 {times out of order fail} -body {
+    fails servo.tcl [file join $cases two_columns.dat] 0.8e-3 0.4e-3 1.2e-3
+} -result failed
+
+test servo-script-3 {a file without the vref column fails} -body {
+    set path [write_data step.dat {time v(out) v(out_idle)} [list $times [lmap t $times {expr {0.9}}] [lmap t $times {expr {0.9}}]]]
+    fails servo.tcl $path 0.4e-3 0.8e-3 1.2e-3
+} -result failed
+
 # held.tcl
 
 test held-1 {a run that found its DC solution passes} -body {
