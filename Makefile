@@ -34,11 +34,12 @@ gmin: netlists
 # the crossings of the specification's ranges, outside CI; ss at 0 C is the ss corner of CI
 CROSSINGS := ff_hot_low ff_passives_high ss_passives_low
 CROSSING_BENCHES := startup release noise loop power channel
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)-$(bench).log))
 
-crossings: netlists
-	for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
-				> build/crossings-$$corner-$$bench.log 2>&1 || echo "$$bench at $$corner failed"; \
-		done; \
-	done
+crossings: $(CROSSING_RUNS)
+	@cat $^
+
+build/crossings/%.log: netlists
+	@mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml $(lastword $(subst -, ,$*)) --corner $(firstword $(subst -, ,$*)) --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@

@@ -94,6 +94,34 @@ Servo first cut and the hand-off to record
 
 The first servo was a switched-capacitor integrator with a return-to-zero proportional path, running while acquire was high with the release elements in place and holding in record. With release in place the plant from trim current to output is about 2 MOhm flat to several kHz, and the acquire loop settled with a time constant near 106 us. In record the plant is 361 MOhm with a 3 ms pole, so the release loop gain is about 180, and every error left when release opens is multiplied by it. In the whole channel at tt, acquire ended 18 mV off (the integrator started at +85 nA of trim from the DC operating point), and in record the output ran to 0.58 V above vref within 0.5 ms. A record integrator slow enough to keep its crossover at a tenth of the 54 Hz corner needs f_clk Cs/Ci near 1e-6 or a transconductor near 0.35 pS at the required trim range of +/-90 nA, which cannot be built. The start sequence therefore gained a step in which the servo keeps running with release open (acquire alone), so that the hand-off to the record plant is made inside the loop, and the servo resets its integrator during settle. The held-clock .noise of the first servo gave 51 uVrms input-referred from its integrator amplifier, against a hand estimate near 0.2 uVrms; the cause is not found yet.
 
+Servo second cut
+----------------
+
+The servo now runs in three modes. With release and acquire high its switched-capacitor integrator transfers every period against the release plant. With acquire high and release low it transfers every fourth period against the record plant, with a proportional capacitor that follows out. With acquire low every switch is idle and the trim is held. Settle resets the integrator to mid-range, so the trim starts near zero. Hand runs of the whole channel in the signoff compatibility mode gave out - vref 0.25 ms into record of -0.57 mV at tt, +0.18 mV at ss and -0.26 mV at ff. Each of the following failures was met on the way:
+
+- A second, smaller sampling capacitor for the slow mode gave -8 mV of offset in a block bench, because each switch leaves a fixed charge (about 0.11 fC) every cycle and the offset is that charge over the sampling capacitance. One sampling capacitor transferred every fourth period lowers the rate without raising the offset. The divide-by-four is a two-stage Johnson counter on p1 and p2.
+- A return-to-zero proportional path made the held trim differ from the running average by the proportional share of the offset, multiplied by about 180 at out. The proportional capacitor now follows out during acquire and keeps its charge in record.
+- The counter's dynamic nodes floated with the clock held, and the held operating point failed gmin and source stepping. Pull-ups hold them while acquire is low.
+- The top-plate reset switch left the channel charge of whichever device turned off last. Driving its n gate one inverter late makes the two charges roughly cancel (-2.3 mV to -0.9 mV in the block bench).
+- The proportional switch stepped the integrator by 0.22 mV when acquire fell, about 40 mV at out after the 3 ms pole. A p device twice the n device cut the step to 0.016 mV.
+
+The servo's offset is still about -2.6 mV at tt with nominal devices, against 2.5 mV at 3 sigma. About -0.9 mV is the integrator amplifier's own systematic offset at a gain of 145, and about -1.8 mV is switch charge with the clock generator's real edges. Three mismatch seeds at tt gave -2.6 mV, -5.4 mV and -3.1 mV at the end of acquire, and in one seed the release elements' opening step (25 mV) had not settled by the end of the acquire-alone step. In record the output drifts by about 8 mV/ms at tt. A faster acquire-alone loop, more amplifier gain and switch balance tuned against the clock generator are the next steps.
+
+Loop probe without a DC solution
+--------------------------------
+
+With the bounded pseudo-resistors the held channel inside the macuvo subcircuit has a DC solution that ngspice finds directly, but the loop bench, which opens the channel at the core output with a zero-volt source, fell back to its transient operating point at tt. The same wiring with the source replaced by a resistor converged when wrapped in a subcircuit, and only with a 1 mOhm resistor (1 Ohm still fell back). The loop bench now opens the loop with a 1 mOhm resistor inside a subcircuit and injects the Middlebrook voltage as its Norton equivalent, a current across that resistor. The phase margin at a held operating point that is a DC solution is then 101 deg at tt, 102 deg at ss and 100 deg at ff (``signoff sim``, schematic).
+
+Held operating point and leakage
+--------------------------------
+
+The bounded pseudo-resistors (each half three pfets of 0.42/8, gates from diode, follower and diode shifters biased from vbn and vbp) give 2.7 TOhm at tt, 1.0 TOhm at ss and 2.0 TOhm at ff, with 23 fA to 70 fA at +/-0.3 V. Their current is capped, so they could not carry the drain of the core's lvt input chopper with the clock held (23 fA at tt, 2.5 pA at ff), which pulled the summing nodes 0.28 V low at tt and 0.55 V at ff. A pfet of 18.5/0.15 on each summing node, gate and well on vdd, now supplies that leakage from its p+ diffusion. The balance must hold to a few percent, so it must be reset whenever the input chopper changes. The held operating point is then a DC solution within 1 mV of vref at every corner at gmin 1e-15 (noise bench, 0.37 mV at tt). At gmin 1e-16 ngspice needs its fallback at tt and ss, and at ff the summing nodes move 6.9 mV between the two values (``make gmin``), against the review's 5 mV bound, while their difference moves 1 uV and the output 0.05 mV. The configuration stays at 1e-15.
+
+Gain with the pair cascodes
+---------------------------
+
+With the pair cascodes the running loop gain rose, and C_eq fell to 16.2 fF. The channel bench at tt gave 48.75 dB with Cf of 19.85 fF (``signoff sim``). Cf is now 33.1 fF (4.07 um square), so that Cf + C_eq is near 49.4 fF and Cin/(Cf + C_eq) near 200.
+
 Pseudo-resistor of four elements too low at ff
 ----------------------------------------------
 
@@ -121,13 +149,61 @@ Bias and core figures off the plan
 
 The kit's pfet_01v8 has a weak-inversion slope factor near 1.7, so the beta multiplier needs R1 near 84 kOhm, not 47 kOhm, for 1 uA. The pair's gm is 123 uS, not 135 uS, at the first-cut size. The OTA's output resistance is about 0.38 GOhm (DC gain near 93 dB), so the high-pass corner with the clock running sits near 65 Hz (design review, finding 17), far above 0.5 Hz. At ff the dummies of the modulator overcompensate, because the bare transmission gate's NMOS and PMOS charges nearly cancel there (0.29 fC with dummies against 0.05 fC without, into 10 pF). These figures are from the core's own block runs and were not repeated in the channel.
 
+Crossings of the corners
+------------------------
+
+``make crossings`` runs the start-up, release, noise, loop, power and channel benches once at the crossings of the specification's ranges: ff transistors at 70 C and 1.7 V with low passives, ff transistors at 1.9 V and 70 C with high passives, and ss transistors at 1.7 V and 0 C with low passives (ss at 0 C with high passives is CI's own ss corner). Figures from its last run on this revision (``signoff sim`` with sweeps/crossings.toml, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain
+     - Phase margin
+     - Power
+     - Start-up
+     - Release element
+     - Held point
+   * - ff, 70 C, 1.7 V, passives low
+     - 46.09 dB
+     - 105 deg
+     - 29.6 uW
+     - 3.7 us
+     - 0.17 pA
+     - 13.2 mV, DC solution
+   * - ff, 70 C, 1.9 V, passives high
+     - 44.58 dB
+     - 105 deg
+     - 25.0 uW
+     - 4.6 us
+     - 1.37 pA
+     - 5.6 mV, DC solution
+   * - ss, 0 C, 1.7 V, passives low
+     - see below
+     - see below
+     - see below
+     - 4.1 us
+     - 0.92 pA
+     - transient fallback
+
+With ff transistors and high passives the gain misses its 45 dB floor. The bias resistor runs high there, the reference current falls to 0.82 uA, the pair's gm falls with it, and C_eq rises to 25 fF. A bias whose current does not follow the poly resistor, or a gain centred higher at tt, is the fix, and the case stays in the open items until then. The release element misses 1 pA there too, as at ff. At ss with low passives the noise bench's held point needs the transient fallback, as at the ss corner.
+
 Attempts at missed limits
 -------------------------
 
-Noise. Attempt 1: the held-clock estimate of the first cut is 2.9 uVrms and meets the row, but the charge noise of the switched gate capacitance, 8 kT f_clk Cg, adds 2.1 mVrms with Cg of 671 fF (noise bench, ``signoff sim``, tt). Attempt 2: the smaller pair (Cg of 322 fF) brings it to 1.47 mVrms, with 2.93 uVrms held (same bench). Meeting 4 uVrms would need Cg under 1 aF at this placement, so no sizing reaches it (design review, finding 1).
+Noise. Attempt 1: the held-clock estimate of the first cut is 2.9 uVrms and meets the row, but the charge noise of the switched gate capacitance, 8 kT f_clk Cg, adds 2.1 mVrms with Cg of 671 fF (noise bench, ``signoff sim``, tt). Attempt 2: the smaller pair (Cg of 322 fF) brings it to 1.47 mVrms, with 2.93 uVrms held (same bench). Meeting 4 uVrms would need Cg under 1 aF at this placement, so no sizing reaches it (design review, finding 1). Attempt 3, the final design of this revision (pair cascodes, servo, bounded pseudo-resistors, Cf of 33.1 fF): 1505 uVrms at tt and 1593 uVrms at ff, with 2.93 uVrms and 3.14 uVrms held (whole ``signoff run`` of this revision, schematic). At ss the held operating point is not a DC solution, so no estimate is taken there. The row is out of reach at this placement and stays open until the locked limits carry it as such.
 
 Bandwidth. Attempt 1: C0 from 3.36 pF to 1.65 pF, read with the held .ac bench, 7.0 kHz. Attempt 2: the same circuit read with tones and the clock running, 15.0 kHz at tt. The CI run gave 14.8 kHz at tt, 12.6 kHz at ss and 17.7 kHz at ff, which meets the row.
 
-THD. Attempt 1: -27.4 dB at ss with settle opening during the signal. Attempt 2: input started as settle opens, -39.2 dB at ss. The output drift bounds it (see above).
+THD. Attempt 1: -27.4 dB at ss with settle opening during the signal. Attempt 2: input started as settle opens, -39.2 dB at ss, bounded by the output drift. Attempt 3: with the servo holding the output at vref and the harmonics fitted together over the tail of a tone started at record, -40.03 dB at ss (whole ``signoff run`` of this revision, schematic), which meets the row with almost no margin.
 
 Ripple. Attempt 1: first cut over 8 mismatch samples at tt, 620 uVpp at mean + 3 sigma, which was mostly drift curvature in a linear detrend. Attempt 2: with the running-mean figure three of those samples read 0.5 uVpp to 16 uVpp, and the CI run with 16 samples gave 35.9 uVpp at tt and 22.5 uVpp at ss. The smaller pair chosen for gain raised the offset, and most samples drift far from vref within the window.
+
+Ripple. Attempt 3: with the servo holding the output near vref, 16 samples gave 36.2 uVpp at tt and 22.7 uVpp at ss at mean + 3 sigma (whole ``signoff run`` of this revision, schematic), with single samples from 3 uVpp to 22 uVpp. The chopped pair offset into C0 and the servo's switching both reach the output. A larger pair lowers the offset but raises C_eq and costs gain, so the next attempt is a larger C0 with the gain held by Cf.
+
+Output DC and drift in record. Attempt 1 (first cut, no servo): the output drifted at hundreds of mV/ms to a rail. Attempt 2 (first servo, hold after release with acquire): 0.58 V off within 0.5 ms of record at tt, from the release loop gain of 180 (hand run). Attempt 3 (servo with the acquire-alone step): out - vref at the end of the 0.2 ms window gave |mean| + 3 sigma of 18.8 mV at tt and 8.9 mV at ss, which meets the out_dc row, but the drift over the window was 104 mV/ms at tt and 61 mV/ms at ss against 0.35 mV/ms (whole ``signoff run`` of this revision, schematic). The acquire-alone loop has not settled in its 80 periods, and the held trim leaves a current error on the 3 ms record plant. A longer or faster acquire-alone step and a record integrator are the next steps (design review, findings 25 and 27).
+
+High-pass corner. Attempt 1: the first cut's corner was near 390 Hz (step transient against an idle copy), because the output modulator and the pair's Cgd gave the running output a conductance of about 15 nS. Attempt 2: the pair cascodes removed that path, and a current step gave a time constant of 3.0 ms, a corner near 54 Hz (hand run, tt). A corner of 0.5 Hz needs a running DC gain near 136 dB at every corner, which a single folded cascode does not reach, so the row is out of reach at this placement.
+
+Release element current. Attempt 1: transmission-gate switches on two 2.6 fF capacitors in antiphase, -0.12 pA at tt, +1.28 pA at ss and -0.65 pA at ff, read on a bench that resolved only 0.4 pA. Attempt 2: with the bench resolved to 0.1 pA, slower gate edges (inverters at L of 0.5 um and 1 um) moved the error between corners (-0.29 pA, -2.48 pA and -0.30 pA at tt, ss and ff for one variant) without bringing all three under 1 pA (hand runs). Attempt 3: the element as built gave -0.76 pA at tt, +0.83 pA at ss and -1.90 pA at ff (whole ``signoff run`` of this revision, schematic). The error grows with the square of the triangle, so bottom-plate sampling, which takes the voltage-dependent charge off the switched node, is the next attempt.
+
