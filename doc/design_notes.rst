@@ -179,14 +179,14 @@ Crossings of the corners
      - 1.37 pA
      - 5.6 mV, DC solution
    * - ss, 0 C, 1.7 V, passives low
-     - see below
-     - see below
-     - see below
+     - 46.79 dB
+     - not a DC solution
+     - 30.1 uW
      - 4.1 us
      - 0.92 pA
      - transient fallback
 
-With ff transistors and high passives the gain misses its 45 dB floor. The bias resistor runs high there, the reference current falls to 0.82 uA, the pair's gm falls with it, and C_eq rises to 25 fF. A bias whose current does not follow the poly resistor, or a gain centred higher at tt, is the fix, and the case stays in the open items until then. The release element misses 1 pA there too, as at ff. At ss with low passives the noise bench's held point needs the transient fallback, as at the ss corner.
+With ff transistors and high passives the gain misses its 45 dB floor. The bias resistor runs high there, the reference current falls to 0.82 uA, the pair's gm falls with it, and C_eq rises to 25 fF. A bias whose current does not follow the poly resistor, or a gain centred higher at tt, is the fix, and the case stays in the open items until then. The release element misses 1 pA there too, as at ff. At ss with low passives both held benches (noise and loop) need the transient fallback, so no phase margin and no noise estimate are taken there; the ss corner of CI shows the same for the noise bench.
 
 Attempts at missed limits
 -------------------------
