@@ -421,14 +421,14 @@ proc measure::tones_fit {times values freqs from to {trend 0}} {
     return $fits
 }
 
-proc measure::thd {times values freq from to harmonics} {
-    variable pi
+# the window of a distortion measurement, refused when the highest harmonic is not
+# well below half the sample rate of the widest step
+proc measure::harmonic_window {times values freq from to harmonics} {
     if {![string is integer -strict $harmonics] || $harmonics < 2} {
         error "harmonics must be an integer of at least 2, got $harmonics"
     }
     whole_periods $freq $from $to
     lassign [window $times $values $from $to] times values
-
     set widest 0.0
     set t0 [lindex $times 0]
     foreach t1 [lrange $times 1 end] {
@@ -438,7 +438,25 @@ proc measure::thd {times values freq from to harmonics} {
     if {$harmonics*$freq*$widest > 0.125} {
         error "harmonic $harmonics at [expr {$harmonics*$freq}] Hz is not well below half the sample rate (widest step $widest s)"
     }
+    return [list $times $values]
+}
 
+# harmonic power over fundamental power in dB, floored at -400 dB so that an ideal
+# signal still gives a number
+proc measure::distortion_db {fundamental distortion values freq} {
+    set largest 0.0
+    foreach y $values {
+        set largest [expr {max($largest, abs($y))}]
+    }
+    if {$fundamental <= (1e-9*$largest)**2} {
+        error "no fundamental at $freq Hz"
+    }
+    return [expr {10.0*log10(max($distortion/$fundamental, 1e-40))}]
+}
+
+proc measure::thd {times values freq from to harmonics} {
+    variable pi
+    lassign [harmonic_window $times $values $freq $from $to $harmonics] times values
     set fundamental 0.0
     set distortion 0.0
     for {set k 1} {$k <= $harmonics} {incr k} {
@@ -450,34 +468,13 @@ proc measure::thd {times values freq from to harmonics} {
             set distortion [expr {$distortion + $power}]
         }
     }
-    set largest 0.0
-    foreach y $values {
-        set largest [expr {max($largest, abs($y))}]
-    }
-    if {$fundamental <= (1e-9*$largest)**2} {
-        error "no fundamental at $freq Hz"
-    }
-    # floor at -400 dB so that an ideal signal still gives a number
-    return [expr {10.0*log10(max($distortion/$fundamental, 1e-40))}]
+    return [distortion_db $fundamental $distortion $values $freq]
 }
 
 # harmonics fitted together over a quadratic drift, so that the tail a tone leaves
 # when it starts inside the high-pass corner does not leak into the harmonics
 proc measure::thd_fit {times values freq from to harmonics} {
-    if {![string is integer -strict $harmonics] || $harmonics < 2} {
-        error "harmonics must be an integer of at least 2, got $harmonics"
-    }
-    lassign [window $times $values $from $to] inside
-    set widest 0.0
-    set t0 [lindex $inside 0]
-    foreach t1 [lrange $inside 1 end] {
-        set widest [expr {max($widest, $t1 - $t0)}]
-        set t0 $t1
-    }
-    if {$harmonics*$freq*$widest > 0.125} {
-        error "harmonic $harmonics at [expr {$harmonics*$freq}] Hz is not well below half the sample rate (widest step $widest s)"
-    }
-
+    lassign [harmonic_window $times $values $freq $from $to $harmonics] inside
     set freqs {}
     for {set k 1} {$k <= $harmonics} {incr k} {
         lappend freqs [expr {$k*$freq}]
@@ -488,14 +485,7 @@ proc measure::thd_fit {times values freq from to harmonics} {
     foreach fit [lrange $fits 1 end] {
         set distortion [expr {$distortion + [dict get $fit amplitude]**2}]
     }
-    set largest 0.0
-    foreach y $values {
-        set largest [expr {max($largest, abs($y))}]
-    }
-    if {$fundamental <= (1e-9*$largest)**2} {
-        error "no fundamental at $freq Hz"
-    }
-    return [expr {10.0*log10(max($distortion/$fundamental, 1e-40))}]
+    return [distortion_db $fundamental $distortion $values $freq]
 }
 
 # a exp(-(t - from)/tau) + c by least squares, tau searched on a log scale; a decay
