@@ -48,7 +48,7 @@ Output drift with the clock running
 
 After settle the output does not stay at vref. At nominal tt it moves at about 0.3 V/ms and levels off near 0.55 V to 0.6 V within about 1 ms. Over 8 mismatch samples at tt it reached 0.14 V to 1.18 V within 1.3 ms. The cause is the open DC loop of the chopped channel (design review, findings 3, 16 and 17). The switched gate capacitance shorts the summing nodes at DC, so the output settles where the OTA's own systematic and random error currents balance its finite output conductance (Rout near 0.38 GOhm from the core's block runs), not at vref. This is not fixed. A servo on the unchopped mirror current and a higher DC gain are the candidate fixes, and both change the architecture.
 
-The drift also spoiled the measurements. A sine fit over one period of 1 kHz read the drift as signal, and ten small tones were lost in it. The channel, bandwidth and THD benches now run an idle copy of the channel on the same clock and reference and subtract its output, and their fits take a quadratic drift. The ripple figure is the peak-to-peak of the output less its running mean over one clock period, so the drift no longer counts as ripple.
+The drift also spoiled the measurements. A sine fit over one period of 1 kHz read the drift as signal, and ten small tones were lost in it. In the first cut the channel, bandwidth and THD benches therefore subtracted an idle copy of the channel. With the servo holding the output they read the channel itself, and only the step bench keeps an idle copy. The ripple figure is the peak-to-peak of the output less its running mean over one clock period, so the drift no longer counts as ripple.
 
 Running DC gain below the held core's
 -------------------------------------
@@ -130,7 +130,7 @@ Four pfet_01v8 elements reach only about 2.2 TOhm at ff and 70 C, because the p+
 Operating point at low gmin
 ---------------------------
 
-ngspice finds no DC operating point for the whole channel with gmin at 1e-15 S. It falls back to a transient operating point, which sign-off notes on every run. Every transient starts with settle high, which shorts the pseudo-resistors and sets the summing nodes, so the transient benches are not affected. The held benches (loop, noise) take their operating point from that fallback, and their summing-node levels were checked against vref in the channel bench only.
+In the first cut ngspice found no DC operating point for the whole channel with gmin at 1e-15 S (see Held operating point and leakage for the present state). It falls back to a transient operating point, which sign-off notes on every run. Every transient starts with settle high, which shorts the pseudo-resistors and sets the summing nodes, so the transient benches are not affected. The held benches (loop, noise) take their operating point from that fallback, and their summing-node levels were checked against vref in the channel bench only.
 
 Held operating point off vref
 -----------------------------
