@@ -2,6 +2,10 @@ Macuvo output in record after chopping starts from a held phase
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/macuvo.spice
 .include fixture.spice
+
+* figures of millivolts at the output: reltol 1e-3 gives them within 0.3 mV of 1e-4
+* and runs about 2.5 times faster
+.option reltol=1e-3
 .param vdd=1.8
 
 vdd vdd 0 {vdd}

@@ -2,6 +2,9 @@ Macuvo supply power with the clock running, in record
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/macuvo.spice
 .include fixture.spice
+
+* a figure in microwatts, so reltol 1e-3 serves and runs about 2.5 times faster
+.option reltol=1e-3
 .param vdd=1.8
 
 vdd vdd 0 {vdd}

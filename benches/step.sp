@@ -6,7 +6,7 @@ Macuvo high-pass corner from a 0.5 mV input step in record
 
 vdd vdd 0 {vdd}
 xdrive vdd vref clk settle release acquire drive
-vsrc src 0 pwl(0 0.9 1300u 0.9 1300.01u 0.9005)
+vsrc src 0 pwl(0 0.9 1250u 0.9 1250.01u 0.9005)
 xelectrode src inp vref inn electrode
 xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
@@ -16,7 +16,7 @@ cload out 0 0.5p
 xidle vdd vref clk settle release acquire out_idle idle_channel
 
 .save v(out) v(out_idle) v(vref)
-.tran 0.2u 2.6m 0 0.2u
+.tran 0.2u 1.86m 0 0.2u
 
 .control
 set wr_singlescale

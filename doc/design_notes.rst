@@ -115,7 +115,7 @@ With the bounded pseudo-resistors the held channel inside the macuvo subcircuit 
 Held operating point and leakage
 --------------------------------
 
-The bounded pseudo-resistors (each half three pfets of 0.42/8, gates from diode, follower and diode shifters biased from vbn and vbp) give 2.7 TOhm at tt, 1.0 TOhm at ss and 2.0 TOhm at ff, with 23 fA to 70 fA at +/-0.3 V. Their current is capped, so they could not carry the drain of the core's lvt input chopper with the clock held (23 fA at tt, 2.5 pA at ff), which pulled the summing nodes 0.28 V low at tt and 0.55 V at ff. A pfet of 18.5/0.15 on each summing node, gate and well on vdd, now supplies that leakage from its p+ diffusion. The balance must hold to a few percent, so it must be reset whenever the input chopper changes. The held operating point is then a DC solution within 1 mV of vref at every corner at gmin 1e-15 (noise bench, 0.37 mV at tt). At gmin 1e-16 ngspice needs its fallback at tt and ss, and at ff the summing nodes move 6.9 mV between the two values (``make gmin``), against the review's 5 mV bound, while their difference moves 1 uV and the output 0.05 mV. The configuration stays at 1e-15.
+The bounded pseudo-resistors (each half three pfets of 0.42/8, gates from diode, follower and diode shifters biased from vbn and vbp) give 2.7 TOhm at tt, 1.0 TOhm at ss and 2.0 TOhm at ff, with 23 fA to 70 fA at +/-0.3 V. Their current is capped, so they could not carry the drain of the core's lvt input chopper with the clock held (23 fA at tt, 2.5 pA at ff), which pulled the summing nodes 0.28 V low at tt and 0.55 V at ff. A pfet of 18.5/0.15 on each summing node, gate and well on vdd, now supplies that leakage from its p+ diffusion. The balance must hold to a few percent, so it must be reset whenever the input chopper changes. The held operating point is then a DC solution within 1 mV of vref at every corner at gmin 1e-15 (noise bench, 0.37 mV at tt). At gmin 1e-16 and ngspice's default iteration limit, ngspice needed its fallback at tt and ss, and at ff the summing nodes move 6.9 mV between the two values (``make gmin``), against the review's 5 mV bound, while their difference moves 1 uV and the output 0.05 mV. With the iteration limit raised (see Held operating point at ss) tt has a DC solution at 1e-16 too and its summing nodes move 4.8 mV, but ss still has none, even with itl1 at 10000, with gmin stepping alone, or with an ideal 10 TOhm resistor across the servo's integrating capacitor (hand runs). The configuration stays at 1e-15.
 
 Gain with the pair cascodes
 ---------------------------
@@ -149,6 +149,26 @@ Bias and core figures off the plan
 
 The kit's pfet_01v8 has a weak-inversion slope factor near 1.7, so the beta multiplier needs R1 near 84 kOhm, not 47 kOhm, for 1 uA. The pair's gm is 123 uS, not 135 uS, at the first-cut size. The OTA's output resistance is about 0.38 GOhm (DC gain near 93 dB), so the high-pass corner with the clock running sits near 65 Hz (design review, finding 17), far above 0.5 Hz. At ff the dummies of the modulator overcompensate, because the bare transmission gate's NMOS and PMOS charges nearly cancel there (0.29 fC with dummies against 0.05 fC without, into 10 pF). These figures are from the core's own block runs and were not repeated in the channel.
 
+Held operating point at ss
+--------------------------
+
+At ss and 0 C the noise bench reached its held operating point only by ngspice's transient fallback, which left the servo's integrator amplifier cut off (its summing node near 0.45 V, the channel output near 0.15 V), 749 mV from vref. The first suspect was the servo's proportional plate, which floats between two off switches in record. Tying it to vref whenever acquire is low did not help, and it would also remove the proportional charge at the hand-off and kick the trim by CP/CI times the error there, which the record plant multiplies by about 19, so that change was dropped. An ideal resistor of 10 TOhm or even 1 GOhm across the integrating capacitor did not help in the whole channel either, nor did nodesets at vref. The channel without the servo converged at once. Hand runs of the servo with only the bias and clock generator converged or failed with vbp changed by 2 mV, so the failure is Newton's, not a missing solution. With ngspice's DC iteration limit raised from 100 to 2000 (itl1 in the configuration's options) plain Newton converges at every corner. The held point at ss is then 0.81 mV from vref (noise bench, ``signoff sim``, schematic), with the servo's integrator at 1.14 V, a trim imbalance of about 92 nA that leakage sets, which moves the held output by less than 1 mV because the held trim has only about 0.8 mV of authority.
+
+Servo noise with the clock held
+-------------------------------
+
+The first servo's held-clock noise of 51 uVrms came from a held operating point that ngspice reached only by its transient fallback. There the integrator amplifier is cut off and its output is held by about 10 fS of leakage, so the noise at that node is 0.34 V/rtHz at 1 Hz, and how much reaches out depends on where the fallback leaves the trim pair. The present servo gave 5.1 uVrms to 23.7 uVrms in such fallback runs at ss. At a DC solution it gives 0.28 uVrms at tt and 0.17 uVrms at ss (0.25 uVrms with the trim balanced by a resistor in a copy of the bench), referred through the bench's own gain (``signoff sim`` of the noise bench and hand .noise runs on its deck, schematic). The integrator amplifier dominates (MN2 0.17 uVrms, MN1 0.12 uVrms) through the degenerated transconductance of the trim pair, about 0.6 uS, into the core's mirror, and 85 % of the power lies between 1 kHz and 10 kHz. The servo therefore meets its 0.5 uVrms budget at a DC solution. A fourfold tail current in the amplifier would bring tt to 0.19 uVrms for about 0.33 uW more, which was not taken.
+
+High-pass corner from the step
+------------------------------
+
+The step bench first fitted a decay with a free final value over a window that opened 50 us after the step, while the response was still rising through the filter. On the data of the whole run with the earlier bench this gave 13.1 Hz at tt and 16.3 Hz at ss, and no figure at ff. The same data read from 100 us after the step, as a decay toward zero, gives 20.6 Hz at tt and 21.4 Hz at ss, and the free final value had taken up the slow curvature of the decay. The response of a high-pass channel against its idle copy returns to zero, so the fit now fixes that final value, and a window much shorter than the time constant then still gives the rate. At ff the response is not a single exponential. It falls faster as it goes (64 Hz from 0.1 ms to 0.6 ms after the step, 102 Hz from 0.1 ms to 1.3 ms), so the figure there depends on its window, and the cause of that acceleration has not been found. The bench now applies the step 50 us into record and reads 0.1 ms to 0.6 ms after it, which shortened the run by a third.
+
+Run time of the transient benches
+---------------------------------
+
+The whole sign-off run took about 78 minutes on 8 cores. Each transient must pass the 1.2 ms start sequence before it measures. ngspice at reltol 1e-3 ran the ripple deck 2.4 times faster than at the configuration's 1e-4, and moved out - vref by 0.2 mV, the drift by 1.5 mV/ms and the ripple by 4 nV (tt, nominal, ``signoff sim``). The chopstart figure moved by 0.3 mV at half the run time. The ripple, chopstart and power decks therefore set reltol 1e-3. The tone deck is kept at 1e-4, because 1e-3 moved the gain by 0.13 dB (45.77 dB against 45.90 dB at tt), and so is the step deck, because 1e-3 moved the servo's hand-off overshoot from 6.8 % to 13.3 %. A smaller time-step limit of 0.5 us, in place of 0.1 us, saved only 3 %.
+
 Crossings of the corners
 ------------------------
 
@@ -180,13 +200,13 @@ Crossings of the corners
      - 5.6 mV, DC solution
    * - ss, 0 C, 1.7 V, passives low
      - 46.79 dB
-     - not a DC solution
+     - 107 deg
      - 30.1 uW
      - 4.1 us
      - 0.92 pA
-     - transient fallback
+     - 0.75 mV, DC solution
 
-With ff transistors and high passives the gain misses its 45 dB floor. The bias resistor runs high there, the reference current falls to 0.82 uA, the pair's gm falls with it, and C_eq rises to 25 fF. A bias whose current does not follow the poly resistor, or a gain centred higher at tt, is the fix, and the case stays in the open items until then. The release element misses 1 pA there too, as at ff. At ss with low passives both held benches (noise and loop) need the transient fallback, so no phase margin and no noise estimate are taken there; the ss corner of CI shows the same for the noise bench.
+With ff transistors and high passives the gain misses its 45 dB floor. The bias resistor runs high there, the reference current falls to 0.82 uA, the pair's gm falls with it, and C_eq rises to 25 fF. A bias whose current does not follow the poly resistor, or a gain centred higher at tt, is the fix, and the case stays in the open items until then. The release element misses 1 pA there too, as at ff. At ss with low passives both held benches (noise and loop) first needed the transient fallback. With the DC iteration limit raised they reach a DC solution there (noise and loop rerun alone, ``make crossings`` targets), and the other figures of that row come from the earlier run of the same circuit.
 
 Attempts at missed limits
 -------------------------
@@ -206,4 +226,6 @@ Output DC and drift in record. Attempt 1 (first cut, no servo): the output drift
 High-pass corner. Attempt 1: the first cut's corner was near 390 Hz (step transient against an idle copy), because the output modulator and the pair's Cgd gave the running output a conductance of about 15 nS. Attempt 2: the pair cascodes removed that path, and a current step gave a time constant of 3.0 ms, a corner near 54 Hz (hand run, tt). A corner of 0.5 Hz needs a running DC gain near 136 dB at every corner, which a single folded cascode does not reach, so the row is out of reach at this placement.
 
 Release element current. Attempt 1: transmission-gate switches on two 2.6 fF capacitors in antiphase, -0.12 pA at tt, +1.28 pA at ss and -0.65 pA at ff, read on a bench that resolved only 0.4 pA. Attempt 2: with the bench resolved to 0.1 pA, slower gate edges (inverters at L of 0.5 um and 1 um) moved the error between corners (-0.29 pA, -2.48 pA and -0.30 pA at tt, ss and ff for one variant) without bringing all three under 1 pA (hand runs). Attempt 3: the element as built gave -0.76 pA at tt, +0.83 pA at ss and -1.90 pA at ff (whole ``signoff run`` of this revision, schematic). The error grows with the square of the triangle, so bottom-plate sampling, which takes the voltage-dependent charge off the switched node, is the next attempt.
+
+Release element current. Attempt 4, bottom-plate sampling. Each 2.6 fF capacitor now floats between a top plate, switched between the summing node and vref, and a bottom plate, switched between ota_out and vref. The bottom-plate switches run on late copies of the release phases, about 0.6 ns behind them (an inverter at L of 2 um), so the top plate leaves the summing node before the bottom plate leaves ota_out, and the channel charge of the ota_out switch, whose curvature with voltage caused the error, goes out through vref. The element gave +0.50 pA at tt, +0.32 pA at ss and +0.23 pA at ff, which meets the row. With the delay device at L of 4 um it gave +0.48 pA at tt, and with ota_out-side switches three times wider +0.20 pA, +0.40 pA and +0.22 pA, so most of the residual is that switch's resistance seen by the top plate as it opens. The summing nodes no longer see the switch capacitance of the switched node, so the element is now 0.94 GOhm at tt with ota_out held 50 mV high, where the previous one was 0.55 GOhm. The channel gain at tt moved from 45.91 dB to 45.92 dB. These were ``signoff sim`` runs of the release and channel benches and a held-offset bench on a copy of the frontend (schematic). In the step bench at tt with nominal devices the higher release resistance left a smaller error when release opens (5.4 mV against 8.0 mV) and raised the servo's hand-off overshoot from 6.8 % to 12.0 % of it, about 0.65 mV against 0.54 mV.
 

@@ -488,66 +488,44 @@ proc measure::thd_fit {times values freq from to harmonics} {
     return [distortion_db $fundamental $distortion $values $freq]
 }
 
-# a exp(-(t - from)/tau) + c by least squares, tau searched on a log scale; a decay
-# that is still rising or far slower than the window is refused
+# a exp(-(t - from)/tau) toward zero, a straight line through log |y| weighted by y^2 so
+# that it matches least squares on y; the final value is not fitted, because a window far
+# shorter than tau cannot tell a slow decay from an offset
 proc measure::decay_fit {times values from to} {
     lassign [weighted_samples $times $values $from $to] times values weights
     set length [expr {$to - $from}]
 
-    set residual {{tau} {
-        upvar 1 times times values values weights weights from from
-        set s0 0.0; set s1 0.0; set s2 0.0; set r0 0.0; set r1 0.0; set rr 0.0
-        foreach t $times y $values w $weights {
-            set e [expr {exp(-($t - $from)/$tau)}]
-            set s0 [expr {$s0 + $w}]
-            set s1 [expr {$s1 + $w*$e}]
-            set s2 [expr {$s2 + $w*$e*$e}]
-            set r0 [expr {$r0 + $w*$y}]
-            set r1 [expr {$r1 + $w*$e*$y}]
-            set rr [expr {$rr + $w*$y*$y}]
+    set first [lindex $values 0]
+    foreach y $values {
+        if {$y*$first <= 0.0} {
+            error "the response is zero or changes sign within the window, so it is no decay toward zero"
         }
-        set det [expr {$s0*$s2 - $s1*$s1}]
-        set a [expr {($s0*$r1 - $s1*$r0)/$det}]
-        set c [expr {($s2*$r0 - $s1*$r1)/$det}]
-        return [list [expr {$rr - $a*$r1 - $c*$r0}] $a $c]
-    }}
+    }
+    set sign [expr {$first > 0.0 ? 1.0 : -1.0}]
 
-    # golden section on log tau between a hundredth and a hundred windows
-    set low [expr {log(0.01*$length)}]
-    set high [expr {log(100.0*$length)}]
-    set ratio [expr {(sqrt(5.0) - 1.0)/2.0}]
-    set x1 [expr {$high - $ratio*($high - $low)}]
-    set x2 [expr {$low + $ratio*($high - $low)}]
-    set f1 [lindex [apply $residual [expr {exp($x1)}]] 0]
-    set f2 [lindex [apply $residual [expr {exp($x2)}]] 0]
-    for {set i 0} {$i < 80} {incr i} {
-        if {$f1 < $f2} {
-            set high $x2
-            set x2 $x1
-            set f2 $f1
-            set x1 [expr {$high - $ratio*($high - $low)}]
-            set f1 [lindex [apply $residual [expr {exp($x1)}]] 0]
-        } else {
-            set low $x1
-            set x1 $x2
-            set f1 $f2
-            set x2 [expr {$low + $ratio*($high - $low)}]
-            set f2 [lindex [apply $residual [expr {exp($x2)}]] 0]
-        }
+    set total 0.0; set mean_t 0.0; set mean_l 0.0
+    foreach t $times y $values w $weights {
+        set weight [expr {$w*$y*$y}]
+        set total [expr {$total + $weight}]
+        set mean_t [expr {$mean_t + $weight*($t - $from)}]
+        set mean_l [expr {$mean_l + $weight*log(abs($y))}]
     }
-    set tau [expr {exp(0.5*($low + $high))}]
-    lassign [apply $residual $tau] rest amplitude offset
-    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-    if {$spread == 0.0 || abs($amplitude) < 1e-3*$spread} {
-        error "no decay within the window: the response is flat"
+    set mean_t [expr {$mean_t/$total}]
+    set mean_l [expr {$mean_l/$total}]
+    set spread 0.0; set moment 0.0
+    foreach t $times y $values w $weights {
+        set weight [expr {$w*$y*$y}]
+        set u [expr {$t - $from - $mean_t}]
+        set spread [expr {$spread + $weight*$u*$u}]
+        set moment [expr {$moment + $weight*$u*(log(abs($y)) - $mean_l)}]
     }
-    if {$tau > 99.0*$length} {
-        error "no decay within the window: the fit runs to its longest time constant"
+    set rate [expr {-$moment/$spread}]
+    if {$rate*$length < 1e-4} {
+        error "no decay within the window: the response falls by less than 1e-4 of itself or grows"
     }
-    if {$tau < 0.011*$length} {
-        error "no decay within the window: the fit runs to its shortest time constant"
-    }
-    return [dict create tau $tau amplitude $amplitude offset $offset]
+    set tau [expr {1.0/$rate}]
+    set amplitude [expr {$sign*exp($mean_l + $rate*$mean_t)}]
+    return [dict create tau $tau amplitude $amplitude]
 }
 
 proc measure::detrend {times values from to} {

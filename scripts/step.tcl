@@ -10,9 +10,6 @@ measure::command "step.tcl FILE FROM TO" 3 3 {
     # difference is the step response alone
     set response [lmap a $out b $idle {expr {$a - $b}}]
     set fit [measure::decay_fit $times $response $from $to]
-    if {[dict get $fit amplitude] == 0.0} {
-        error "$path: no step in the response"
-    }
     set pi [expr {acos(-1.0)}]
     return [list \
         f_hp_hz [expr {1.0/(2.0*$pi*[dict get $fit tau])}] \

@@ -798,26 +798,36 @@ test ripple-script-5 {a file without the vref column fails} -body {
 
 set times [uneven_times 2.2e-3 0.1e-6 1.0e-6 23]
 
-test decay-1 {time constant, amplitude and offset of a known decay} -body {
-    set values [lmap t $times {expr {$t < 0.9e-3 ? 0.0 : 0.1*exp(-($t - 0.95e-3)/2e-3) + 3e-3}}]
+test decay-1 {time constant and amplitude of a known decay toward zero} -body {
+    set values [lmap t $times {expr {$t < 0.9e-3 ? 0.0 : 0.1*exp(-($t - 0.95e-3)/2e-3)}}]
     set fit [measure::decay_fit $times $values 0.95e-3 2.2e-3]
-    list [near_relative [dict get $fit tau] 2e-3 1e-3] [near [dict get $fit amplitude] 0.1 1e-4] [near [dict get $fit offset] 3e-3 1e-4]
-} -result {ok ok ok}
+    list [near_relative [dict get $fit tau] 2e-3 1e-6] [near_relative [dict get $fit amplitude] 0.1 1e-6]
+} -result {ok ok}
 
 test decay-2 {a fast decay beside a slow one is told apart, short first and long last} -body {
     set short [lmap t $times {expr {0.05*exp(-($t - 0.95e-3)/0.2e-3)}}]
-    set long [lmap t $times {expr {0.05*exp(-($t - 0.95e-3)/5e-3)}}]
-    list [near_relative [dict get [measure::decay_fit $times $short 0.95e-3 2.2e-3] tau] 0.2e-3 1e-3] \
-        [near_relative [dict get [measure::decay_fit $times $long 0.95e-3 2.2e-3] tau] 5e-3 1e-3]
+    set long [lmap t $times {expr {0.05*exp(-($t - 0.95e-3)/50e-3)}}]
+    list [near_relative [dict get [measure::decay_fit $times $short 0.95e-3 2.2e-3] tau] 0.2e-3 1e-6] \
+        [near_relative [dict get [measure::decay_fit $times $long 0.95e-3 2.2e-3] tau] 50e-3 1e-6]
 } -result {ok ok}
 
-test decay-3 {a growing exponential fails} -body {
+test decay-3 {a negative decay keeps its sign and its time constant} -body {
+    set values [lmap t $times {expr {-0.1*exp(-($t - 0.95e-3)/2e-3)}}]
+    set fit [measure::decay_fit $times $values 0.95e-3 2.2e-3]
+    list [near_relative [dict get $fit tau] 2e-3 1e-6] [near_relative [dict get $fit amplitude] -0.1 1e-6]
+} -result {ok ok}
+
+test decay-4 {a growing exponential fails} -body {
     measure::decay_fit $times [lmap t $times {expr {1e-3*exp($t/0.3e-3)}}] 0.95e-3 2.2e-3
 } -returnCodes error -match glob -result {*no decay within the window*}
 
-test decay-4 {a flat line fails} -body {
+test decay-5 {a flat line fails} -body {
     measure::decay_fit $times [lmap t $times {expr {0.9}}] 0.95e-3 2.2e-3
-} -returnCodes error -match glob -result {*flat*}
+} -returnCodes error -match glob -result {*no decay within the window*}
+
+test decay-6 {a response that crosses zero fails} -body {
+    measure::decay_fit $times [lmap t $times {expr {0.1*exp(-($t - 0.95e-3)/2e-3) - 0.08}}] 0.95e-3 2.2e-3
+} -returnCodes error -match glob -result {*changes sign*}
 
 test step-script-1 {the corner from the decay of the response against the idle copy} -body {
     set idle [lmap t $times {expr {0.9 + 0.05*exp(-$t/1e-3) + 1e-3*sin(2.0*$pi*200e3*$t)}}]

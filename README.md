@@ -52,7 +52,7 @@ Only SIGNOFF PASS is signed off. Every row that is not met, and every part of th
 | vref | input | 0.9 V reference, sets the summing-node and output DC level |
 | clk | input | 200 kHz chopper clock, full swing; held high, it holds the modulators in phase 1 |
 | settle | input | closes the switches across Cf and resets the servo's integrator while high |
-| release | input | shunts each Cf by about 1 GOhm (two switched 2.6 fF capacitors in antiphase) while high |
+| release | input | shunts each Cf by about 1 GOhm (two 2.6 fF capacitors switched in antiphase, bottom plate last) while high |
 | acquire | input | runs the servo while high: fast while release is also high, slower against the record plant while release is low; low holds the trim |
 | out | output | filter output, drives 0.5 pF |
 
@@ -95,7 +95,7 @@ The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sk
 | power | power_uw | average supply power in record |
 | startup | start_us, iref_ua | supply ramps of 10 us and 1 ms, reference current of the bias |
 | chopstart | out_start_mv | chopping restarted after a held phase through the whole sequence, output less vref 100 us into record |
-| step | f_hp_hz, acquire_overshoot_pct, handoff_overshoot_pct | 0.5 mV input step in record, decay of the output against an idle copy on the same clock (the one bench that subtracts a copy); overshoot of the servo in its two running modes |
+| step | f_hp_hz, acquire_overshoot_pct, handoff_overshoot_pct | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step; overshoot of the servo in its two running modes |
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 
