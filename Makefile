@@ -2,7 +2,7 @@ CELLS := chopper core frontend bias clkgen servo ripple_filter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists channel check signoff gmin crossings clean
+.PHONY: all netlists channel check signoff gmin crossings thd3sigma clean
 
 all: netlists channel
 
@@ -43,3 +43,10 @@ build/crossings/%.log: netlists
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $(lastword $(subst -, ,$*)) --corner $(firstword $(subst -, ,$*)) --out build/crossings/$* > $@.part 2>&1
 	mv $@.part $@
+
+# THD at ss with a 3 sigma offset of the pair, the input modulator and the mirror, in both signs; outside CI
+thd3sigma: netlists
+	@mkdir -p build/thd3sigma/netlists
+	cp build/xschem/*.spice build/thd3sigma/netlists/
+	tclsh scripts/thd3sigma.tcl build/xschem/core.spice build/thd3sigma/netlists/core.spice
+	signoff sim sweeps/thd3sigma.toml thd --corner ss_plus,ss_minus -j 2 --out build/thd3sigma/runs

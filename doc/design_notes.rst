@@ -208,6 +208,16 @@ Crossings of the corners
 
 With ff transistors and high passives the gain misses its 45 dB floor. The bias resistor runs high there, the reference current falls to 0.82 uA, the pair's gm falls with it, and C_eq rises to 25 fF. A bias whose current does not follow the poly resistor, or a gain centred higher at tt, is the fix, and the case stays in the open items until then. The release element misses 1 pA there too, as at ff. At ss with low passives both held benches (noise and loop) first needed the transient fallback. With the DC iteration limit raised they reach a DC solution there (noise and loop rerun alone, ``make crossings`` targets), and the other figures of that row come from the earlier run of the same circuit.
 
+Servo counter at ff
+-------------------
+
+A block bench of the servo alone on its own supply (servopower, ``signoff sim``, schematic) gave 0.53 uW at tt and 0.38 uW at ss, but 43 uW at ff while acquire was high, against 0.90 uW in record. The divide-by-four counter was built from dynamic latches: each latch node is left floating by its transmission gate for half a period, 2.5 us. At ff and 70 C the off devices charged a floating node by about 1.3 V within that time, so the inverter behind it conducted through and the counter lost its state, and the acquire-alone step did not transfer every fourth period as planned. Every figure of the acquire-alone step at ff before this fix (the hand-off overshoot of 55 %, the decay that was not a single exponential) came from that broken counter. A weak inverter (0.42/2 um) from each latch's output back to its node now holds the four latch nodes between edges. The same bench then gave 0.55 uW at tt, 0.40 uW at ss and 0.99 uW at ff, and at ff the integrator transfers every period with release high and every fourth period (20 us) with acquire alone (hand run of the bench's deck). With the counter holding, the step bench at ff gave a hand-off overshoot of 14.6 % and a corner of 58.6 Hz (``signoff sim``, schematic), where the broken counter had given 55 % and 64 Hz; whether the decay at ff is now a single exponential (see High-pass corner from the step) was not checked again. At tt the same bench gave 12.1 % and 17.6 Hz, as before the fix. The servo_power row now holds that bench's figure at every corner; at ff it meets 1 uW with under 1 % to spare, most of it the trim pair's tail and the integrator amplifier, whose bias current rises at ff with the low poly resistor of the bias cell.
+
+THD at ss
+---------
+
+The THD bench at ss gave -39.81 dB on this revision (``signoff sim``, schematic), where an earlier revision, before the bottom-plate release element and the raised DC iteration limit, gave -40.03 dB in its whole run. The second harmonic is -40.0 dB and every other one lies below -57 dB. The joint fit of the harmonics puts the output's mid-line over the window 37 mV above vref, rising at 61 mV/ms, while the ripple bench at ss with no input gave 9.9 mV/ms and -0.25 mV at the end of its window (``signoff sim``, nominal devices). The tone itself therefore drives the output's DC upward, into the top of the swing. A block run of the servo alone at ss with a 0.28 V sine at 2 kHz on its sense input in record left its integrator and its trim current unchanged to within 1 pA (hand run), so the servo's held trim is not the path. With the 3 sigma offsets of ``make thd3sigma`` the mid-line sat 19 mV to 26 mV above vref and the THD was -42.5 dB and -43.0 dB. The element that rectifies the tone has not been located. A record integrator (servo_record in the open items) would hold the mid-line at vref and is the next step.
+
 Attempts at missed limits
 -------------------------
 
@@ -215,7 +225,7 @@ Noise. Attempt 1: the held-clock estimate of the first cut is 2.9 uVrms and meet
 
 Bandwidth. Attempt 1: C0 from 3.36 pF to 1.65 pF, read with the held .ac bench, 7.0 kHz. Attempt 2: the same circuit read with tones and the clock running, 15.0 kHz at tt. The CI run gave 14.8 kHz at tt, 12.6 kHz at ss and 17.7 kHz at ff, which meets the row.
 
-THD. Attempt 1: -27.4 dB at ss with settle opening during the signal. Attempt 2: input started as settle opens, -39.2 dB at ss, bounded by the output drift. Attempt 3: with the servo holding the output at vref and the harmonics fitted together over the tail of a tone started at record, -40.03 dB at ss (whole ``signoff run`` of this revision, schematic), which meets the row with almost no margin.
+THD. Attempt 1: -27.4 dB at ss with settle opening during the signal. Attempt 2: input started as settle opens, -39.2 dB at ss, bounded by the output drift. Attempt 3: with the servo holding the output at vref and the harmonics fitted together over the tail of a tone started at record, -40.03 dB at ss (whole ``signoff run`` of this revision, schematic), which meets the row with almost no margin. Attempt 4 is no new circuit: the same bench on the revision with the bottom-plate release element and the servo's latch keepers gave -39.81 dB at ss (``signoff sim``, schematic), which misses the row; see THD at ss for the cause found so far.
 
 Ripple. Attempt 1: first cut over 8 mismatch samples at tt, 620 uVpp at mean + 3 sigma, which was mostly drift curvature in a linear detrend. Attempt 2: with the running-mean figure three of those samples read 0.5 uVpp to 16 uVpp, and the CI run with 16 samples gave 35.9 uVpp at tt and 22.5 uVpp at ss. The smaller pair chosen for gain raised the offset, and most samples drift far from vref within the window.
 

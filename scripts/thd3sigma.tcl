@@ -60,8 +60,8 @@ foreach {name cox device weight count} [list \
 set modulator [expr {3 * sqrt($sum) / $node}]
 
 # offset sources in the core
-# offset_sign +1 is the sign in which each source alone lowered out over the THD window at ss, so
-# their DC adds up there. The servo trims the mirror's own DC, so the signs come from those runs.
+# The pair's offset is chopped and comes out as the offset triangle at ota_out; the mirror's is not,
+# and the servo trims its DC. Both signs of the pair and the mirror together are run, from the Makefile.
 regsub -line {^(XM1 \S+) gp } $core {\1 gp_offset } core
 regsub -all -line {^(XMM2\S* \S+) mir } $core {\1 mir_offset } core
 set sources [format "vpair_offset gp_offset gp {offset_sign*%.4e}\nvmirror_offset mir_offset mir {-offset_sign*%.4e}\n" \

@@ -93,6 +93,7 @@ The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sk
 | thd | thd_db | 3 mVpp at 2 kHz from the start of record, harmonics fitted together over a quadratic tail, 1 ms window |
 | loop | pm_deg, ugf_hz | Middlebrook loop gain at the core output, clock held, at a DC solution |
 | power | power_uw | average supply power in record |
+| servopower | servo_uw | the servo alone on its own supply with the bias and clock generator, out held 2 mV above vref, average power in each of its three modes; the largest |
 | startup | start_us, iref_ua | supply ramps of 10 us and 1 ms, reference current of the bias |
 | chopstart | out_start_mv | chopping restarted after a held phase through the whole sequence, output less vref 100 us into record |
 | step | f_hp_hz, acquire_overshoot_pct, handoff_overshoot_pct | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step; overshoot of the servo in its two running modes |
