@@ -235,6 +235,8 @@ Output DC and drift in record. Attempt 1 (first cut, no servo): the output drift
 
 High-pass corner. Attempt 1: the first cut's corner was near 390 Hz (step transient against an idle copy), because the output modulator and the pair's Cgd gave the running output a conductance of about 15 nS. Attempt 2: the pair cascodes removed that path, and a current step gave a time constant of 3.0 ms, a corner near 54 Hz (hand run, tt). A corner of 0.5 Hz needs a running DC gain near 136 dB at every corner, which a single folded cascode does not reach, so the row is out of reach at this placement.
 
+Servo hand-off overshoot. Attempt 1: the second-cut servo gave 6.8 % at tt and 6.1 % at ss, and 55 % at ff, which came from the counter that lost its state there (step bench, ``signoff sim``, schematic). Attempt 2: with the bottom-plate release element and the latch keepers, 12.1 % at tt and 14.6 % at ff (same bench). Attempt 3: the proportional capacitor from 18 um to 22 um square, to put the integral zero at a sixth of the record crossover in place of a third, raised the overshoot to 16.8 % at tt and 17.4 % at ff and lowered it to 9.6 % at ss (same bench), so the zero is not what sets it, and the faster poles of the loop (the integrator amplifier, the ripple filter) and the release element's opening are the suspects; the capacitor went back to 18 um. With it the ripple bench with nominal devices gave a drift of 4.8 mV/ms at tt and 6.4 mV/ms at ss, against 9.9 mV/ms at ss with 18 um. The row stays open.
+
 Release element current. Attempt 1: transmission-gate switches on two 2.6 fF capacitors in antiphase, -0.12 pA at tt, +1.28 pA at ss and -0.65 pA at ff, read on a bench that resolved only 0.4 pA. Attempt 2: with the bench resolved to 0.1 pA, slower gate edges (inverters at L of 0.5 um and 1 um) moved the error between corners (-0.29 pA, -2.48 pA and -0.30 pA at tt, ss and ff for one variant) without bringing all three under 1 pA (hand runs). Attempt 3: the element as built gave -0.76 pA at tt, +0.83 pA at ss and -1.90 pA at ff (whole ``signoff run`` of this revision, schematic). The error grows with the square of the triangle, so bottom-plate sampling, which takes the voltage-dependent charge off the switched node, is the next attempt.
 
 Release element current. Attempt 4, bottom-plate sampling. Each 2.6 fF capacitor now floats between a top plate, switched between the summing node and vref, and a bottom plate, switched between ota_out and vref. The bottom-plate switches run on late copies of the release phases, about 0.6 ns behind them (an inverter at L of 2 um), so the top plate leaves the summing node before the bottom plate leaves ota_out, and the channel charge of the ota_out switch, whose curvature with voltage caused the error, goes out through vref. The element gave +0.50 pA at tt, +0.32 pA at ss and +0.23 pA at ff, which meets the row. With the delay device at L of 4 um it gave +0.48 pA at tt, and with ota_out-side switches three times wider +0.20 pA, +0.40 pA and +0.22 pA, so most of the residual is that switch's resistance seen by the top plate as it opens. The summing nodes no longer see the switch capacitance of the switched node, so the element is now 0.94 GOhm at tt with ota_out held 50 mV high, where the previous one was 0.55 GOhm. The channel gain at tt moved from 45.91 dB to 45.92 dB. These were ``signoff sim`` runs of the release and channel benches and a held-offset bench on a copy of the frontend (schematic). In the step bench at tt with nominal devices the higher release resistance left a smaller error when release opens (5.4 mV against 8.0 mV) and raised the servo's hand-off overshoot from 6.8 % to 12.0 % of it, about 0.65 mV against 0.54 mV.
