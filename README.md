@@ -10,32 +10,33 @@ Macuvo is one recording channel of a multi-channel neural-probe readout chip in 
  clk --[clkgen]-- p1 p1b p2 p2b      settle, release, acquire      bias: vbn vbp vcp vcn
 ```
 
-The channel is a schematic design at the transistor level; nothing is drawn yet. It does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.5 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (near 54 Hz), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Were the corner that low, the switched-gate charge noise would reach about 0.3 Vrms at the output and use the whole swing. Both figures are reported as measured and stand unmet.
+The channel is a schematic design at the transistor level; nothing is drawn yet. It does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.5 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (17.6 Hz at tt and 58.6 Hz at ff from the step bench), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Were the corner that low, the switched-gate charge noise would reach about 0.3 Vrms at the output and use the whole swing. Both figures are reported as measured and stand unmet.
 
 ## Results
 
-Figures from ngspice on the schematics (nothing is drawn yet), from the whole `signoff run signoff/macuvo.toml` of this revision on 8 cores. Corners: tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, ff at 1.9 V and 70 C with res and cap low. A blank cell is a corner that the row does not name. Rows with samples give |mean| + 3 sigma over 16 mismatch samples with fixed seeds. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance, and it excludes the electrode's own noise.
+Figures from ngspice on the schematics (nothing is drawn yet), from the whole `signoff run signoff/macuvo.toml` of this revision on 8 cores (CI run on a clean clone, 70 minutes). Corners: tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, ff at 1.9 V and 70 C with res and cap low. A blank cell is a corner that the row does not name. Rows with samples give |mean| + 3 sigma over 16 mismatch samples with fixed seeds. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance, and it excludes the electrode's own noise.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Gain at 1 kHz, clock running (also function_tt) | 46 +/- 1 dB | 45.90 dB | 45.72 dB | 46.18 dB | met |
-| -3 dB bandwidth, against the passband peak | at least 7.5 kHz | 12.9 kHz | 10.9 kHz | 14.8 kHz | met |
-| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1505 uVrms | not valid | 1593 uVrms | unmet, out of reach at this placement |
-| of which held-clock estimate | | 2.93 uVrms | | 3.14 uVrms | |
-| Ripple and clock spikes, input-referred | at most 20 uVpp | 36.2 uVpp | 22.7 uVpp | | unmet |
-| THD, 3 mVpp at 2 kHz | at most -40 dB | | -40.03 dB | | met |
+| Gain at 1 kHz, clock running (also function_tt) | 46 +/- 1 dB | 45.91 dB | 45.74 dB | 46.18 dB | met |
+| -3 dB bandwidth, against the passband peak | at least 7.5 kHz | 12.9 kHz | 10.8 kHz | 14.8 kHz | met |
+| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1505 uVrms | 1445 uVrms | 1593 uVrms | unmet, out of reach at this placement |
+| of which held-clock estimate | | 2.93 uVrms | 2.91 uVrms | 3.14 uVrms | |
+| Ripple and clock spikes, input-referred | at most 20 uVpp | 37.1 uVpp | 23.3 uVpp | | unmet |
+| THD, 3 mVpp at 2 kHz | at most -40 dB | | -39.81 dB | | unmet |
 | Loop phase margin, clock held, at a DC solution | at least 60 deg | 106.3 deg | 106.9 deg | 105.3 deg | met |
 | Supply power | at most 36 uW | 27.1 uW | | | met |
-| Noise efficiency factor (stretch) | at most 3.5 | 2241 | not valid | 2257 | unmet, gates nothing |
+| Noise efficiency factor (stretch) | at most 3.5 | 2241 | 2207 | 2257 | unmet, gates nothing |
 | Bias start-up, worst of two ramps | at most 100 us | 4.4 us | 5.8 us | 3.0 us | met |
-| Output DC in record (project row) | within 20 mV | 18.8 mV | 8.9 mV | | met |
-| Output drift in record (project row) | at most 0.35 mV/ms | 104 mV/ms | 61 mV/ms | | unmet |
-| Output after a restart of chopping (project row) | within 110 mV | 6.2 mV | | | met |
-| High-pass corner, step in record (project row) | at most 0.5 Hz | 13.1 Hz | 16.3 Hz | no figure | unmet, out of reach at this placement |
-| Held operating point off vref (project row) | at most 50 mV | 0.37 mV | not a DC solution | 4.8 mV | unmet at ss |
-| Release element current (project row) | at most 1 pA | 0.76 pA | 0.83 pA | 1.90 pA | unmet at ff |
-| Servo overshoot, fast acquire (project row) | at most 10 % | 2.7 % | 3.8 % | no figure | open at ff |
-| Servo overshoot, acquire alone (project row) | at most 10 % | 6.7 % | 6.1 % | no figure | open at ff |
+| Output DC in record (project row) | within 20 mV | 15.1 mV | 8.4 mV | | met |
+| Output drift in record (project row) | at most 0.35 mV/ms | 64 mV/ms | 40 mV/ms | | unmet |
+| Output after a restart of chopping (project row) | within 110 mV | 6.5 mV | | | met |
+| High-pass corner, step in record (project row) | at most 0.5 Hz | 17.6 Hz | 22.4 Hz | 58.6 Hz | unmet, out of reach at this placement |
+| Held operating point off vref, a DC solution (project row) | at most 50 mV | 0.33 mV | 0.82 mV | 4.8 mV | met |
+| Release element current (project row) | at most 1 pA | 0.50 pA | 0.32 pA | 0.17 pA | met |
+| Servo overshoot, fast acquire (project row) | at most 10 % | 3.5 % | 4.1 % | 6.0 % | met |
+| Servo overshoot, acquire alone (project row) | at most 10 % | 12.1 % | 7.9 % | 14.6 % | unmet at tt and ff |
+| Servo supply power (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.99 uW | met |
 | Model against transistors, clock control logic and its flow | | | | | not built |
 
 The start-up fault (the start-up device disconnected) is caught by the startup row.
@@ -67,7 +68,7 @@ make          # netlists from the schematics, then the channel bench at the typi
 make check    # tests of the measurement scripts
 ```
 
-The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run signoff/macuvo.toml` runs every bench at every corner that its row names and judges the figures; its last line is the verdict, and only SIGNOFF PASS is signed off. Longer runs outside CI are make targets: `make gmin` (the gmin sensitivity of the held operating point at ff) and `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`). Their last results are in `doc/design_notes.rst`.
+The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run signoff/macuvo.toml` runs every bench at every corner that its row names and judges the figures; its last line is the verdict, and only SIGNOFF PASS is signed off. Longer runs outside CI are make targets: `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). Their last results are in `doc/design_notes.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -79,7 +80,7 @@ The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sk
 | scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot) |
 | tests/ | tcltest tests of the measurement code, its inputs in tests/cases/, the planted fault in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
-| sweeps/ | the configuration of the crossings, outside CI |
+| sweeps/ | the configurations of the crossings and of the THD run with 3 sigma offsets, outside CI |
 | doc/ | design review findings and design notes |
 
 ## Benches
