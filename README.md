@@ -101,4 +101,4 @@ The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sk
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 
-Times of that run, for one simulation each (ngspice, one thread): the step bench, which carries two channels to 2.6 ms, about 27 minutes at each corner; each ripple and chopstart sample about 5 minutes; the tone and THD decks about 6 minutes at each corner; loop, noise, power, release and start-up under 2 minutes. The whole run took 78 minutes on 8 cores, with the step runs, which signoff started last, as the tail. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI by far; cutting it (a shorter step bench, fewer sampled milliseconds) is open.
+Times of the CI run of this revision (70 minutes on 8 cores), for one simulation each (ngspice, one thread): the step bench, which carries two channels to 1.86 ms, about 20 minutes at each corner and the tail of the run, since signoff starts it last; the ripple, chopstart, tone and THD decks a few minutes each; loop, noise, power, servopower, release and start-up under 2 minutes. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
