@@ -101,4 +101,4 @@ The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sk
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 
-Times of the CI run of this revision (70 minutes on 8 cores), for one simulation each (ngspice, one thread): the step bench, which carries two channels to 1.86 ms, about 20 minutes at each corner and the tail of the run, since signoff starts it last; the ripple, chopstart, tone and THD decks a few minutes each; loop, noise, power, servopower, release and start-up under 2 minutes. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
+Times of the CI run of this revision (70 minutes on 8 cores), for one simulation each (ngspice, one thread, wall time read from its run folder while the other runs shared the cores): the step bench, which carries two channels to 1.86 ms, about 28 minutes at each corner, and signoff starts it last, so it is the tail of the run; the tone deck about 14 minutes at each corner, run once for the channel bench and once more for the bandwidth bench; THD about 14 minutes; each ripple and chopstart sample 4 to 5.5 minutes; power about 4 minutes; servopower, release, start-up, loop and noise under 2 minutes. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
