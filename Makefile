@@ -2,17 +2,33 @@ CELLS := chopper core frontend bias clkgen servo ripple_filter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists channel check signoff gmin crossings thd3sigma clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-all: netlists channel
+.PHONY: all netlists layout layout-png channel check signoff gmin crossings thd3sigma clean
 
-channel: netlists
+all: netlists layout channel
+
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl
+	rm -rf build/layout
+	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep -q "^core: " build/layout.log || (tail -20 build/layout.log; exit 1)
+	$(MAGIC) layout/extract_distributed.tcl > build/extract_distributed.log 2>&1 || (tail -20 build/extract_distributed.log; exit 1)
+	@test -s build/layout/core_distributed.spice
+
+# this target made doc/core_layout.png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
+channel: netlists layout
 	signoff sim signoff/macuvo.toml channel --corner tt --out build/channel
 
 check: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
+	signoff run -j $$(nproc) signoff/core.toml
 	signoff run -j $$(nproc) signoff/macuvo.toml
 
 netlists: $(NETLISTS)

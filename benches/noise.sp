@@ -16,9 +16,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let itot = -i(vdd)
-let cg = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]
 let supply_ua = itot*1e6
-let cg_ff = cg*1e15
 let held_offset_mv = 1e3*abs(v(xdut.sum_p) - v(vref))
 let sum_n_mv = 1e3*abs(v(xdut.sum_n) - v(vref))
 let out_mv = 1e3*abs(v(out) - v(vref))
@@ -28,9 +26,9 @@ end
 if out_mv > held_offset_mv
   let held_offset_mv = out_mv
 end
-print supply_ua cg_ff held_offset_mv
+print supply_ua held_offset_mv
 echo $&itot > itot.txt
-echo $&cg > cg.txt
+show m : cgg
 
 ac dec 20 0.5 4meg
 let gain = mag(v(out)/v(src))

@@ -218,6 +218,36 @@ THD at ss
 
 The THD bench at ss gave -39.81 dB on this revision (``signoff sim``, schematic), where an earlier revision, before the bottom-plate release element and the raised DC iteration limit, gave -40.03 dB in its whole run. The second harmonic is -40.0 dB and every other one lies below -57 dB. The joint fit of the harmonics puts the output's mid-line over the window 37 mV above vref, rising at 61 mV/ms, while the ripple bench at ss with no input gave 9.9 mV/ms and -0.25 mV at the end of its window (``signoff sim``, nominal devices). The tone itself therefore drives the output's DC upward, into the top of the swing. A block run of the servo alone at ss with a 0.28 V sine at 2 kHz on its sense input in record left its integrator and its trim current unchanged to within 1 pA (hand run), so the servo's held trim is not the path. With the 3 sigma offsets of ``make thd3sigma`` the mid-line sat 19 mV to 26 mV above vref and the THD was -42.5 dB and -43.0 dB. The element that rectifies the tone has not been located. A record integrator (servo_record in the open items) would hold the mid-line at vref and is the next step.
 
+Finger widths of the drawn core
+-------------------------------
+
+The first drawing of the core used fingers that suited the floor plan: 20 um for the tail (drawn as four fingers where the schematic has forty of 2 um), 12 um for the folding sources (four where the schematic has twelve of 4 um) and one 10 um finger for each mirror segment. The kit's models are binned by finger width, so the tail and the folding sources no longer matched the bias block's units of 2 um and 4 um, and with the schematic changed to the drawn finger counts the held operating point lost its DC solution at tt (noise bench, ``signoff sim``, schematic). Restoring the tail's forty fingers alone brought it back. A block run of the core alone with those finger counts found it resting in a DC state with fp, fn and tail near 0.08 V and no transconductance: the tail of 20 um fingers sank 10.2 uA there, while each folding source of 12 um fingers gave 5.1 uA (``signoff sim`` of the core bench, schematic). Every device is now drawn with the schematic's finger width, in units that add up to its finger count (the tail as four rows of ten fingers, the folding sources as four units of three), and the schematic keeps its values.
+
+Clock coupling of the summing nodes
+-----------------------------------
+
+The first routing gave every net of a row its own track, in the order in which the row met them. In the input modulator this put sum_p's track next to the clock tracks, and the extraction gave sum_p 2.0 fF to p2 and 2.3 fF to p2b against 0.2 fF and 0.4 fF for sum_n. The folding nodes showed the same in the output modulator and in the single rows of the cascodes and folding sources (fp 69 fF in total against 62 fF for fn). Now the two summing nodes share one track, each on its own half of the modulator, the modulator's outputs change tracks at the core's axis (one over a jog on metal 3, the other under it on metal 1), and the pair, cascodes, folding sources and output cascodes are drawn as two cross-coupled rows in which the order of each pair's tracks is reversed. The extraction then gives each summing node 0.22 fF, 0.22 fF, 0.64 fF and 0.70 fF to p1, p1b, p2 and p2b, and the two nets of each pair the same total capacitance within 1.5 % (fp 93.6 fF against fn 92.2 fF, gp and gn 48.6 fF and 48.5 fF), from the extraction of ``signoff run signoff/core.toml``. A net's lowest track faces the next row's gate tracks or the body track, so the rails take the lowest track of every row.
+
+Latch-up spacing of the folding sources
+---------------------------------------
+
+With the folding sources and the output cascodes in one guard ring, parts of the 12 um and then 4 um wide p diffusion lay more than 15 um from the ring's n tap (Magic's LU.3). Each of the two PMOS groups now has its own ring.
+
+Held operating point on the sign-off extraction
+-----------------------------------------------
+
+On the netlist that ``signoff`` extracts from the drawn core the held operating point is no DC solution at tt: ngspice reaches it only by its transient fallback, 754 mV from vref, and the noise and loop benches fail. The cause is in Magic's SPICE writer. A shorted dummy has its source and drain on one node, and the extractor gives one of those two terminals no junction area. The writer then gives that terminal the node's whole area, on top of the areas that the node's other terminals already carry. The summing nodes, the pair's gates and the folding and output-cascode nodes all carry such dummies, so their junction areas in the netlist are 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The held operating point rests on a balance of femtoampere leakages at the summing nodes, which the frontend's compensating p+ diffusion sets to a few percent (see Held operating point and leakage), and 75 % more junction leakage breaks it. The same layout written by Magic with its area spread over each node's terminals (``ext2spice -d``, ``make layout``) keeps the drawn totals, and on that netlist the held point is a DC solution within 0.4 mV of vref at tt, 0.9 mV at ss and 4.8 mV at ff, with a phase margin of 106 deg, 107 deg and 105 deg (``signoff run signoff/held.toml``). The channel's configuration keeps the sign-off extraction, so its held rows stand open with a reason that starts with "tool:", and signoff/held.toml, which runs the two held benches on the spread netlist, stands in for them.
+
+Switched capacitance of the core alone
+--------------------------------------
+
+The core's own row is R_sc across the summing nodes with the clock running (core bench, signoff/core.toml). The schematic gives 4.9 MOhm at every corner, about 255 fF switched. On the first drawing with 0.6 um between track centres the sign-off extraction gave 4.294 MOhm at tt, just under the row's 4.3 MOhm, and the spread extraction 4.352 MOhm, so the double junction area of the modulator's outputs (see Held operating point on the sign-off extraction) took about 1.3 % of it. The rest is about 48 fF of wiring on each pair gate, of which 8.8 fF lay between gp and gn, mostly their adjacent gate tracks over the pair rows and the modulators. With the tracks 0.9 um apart that coupling fell to 6.8 fF and each gate's wiring to 46.6 fF, and R_sc is 4.324 MOhm at tt, 4.351 MOhm at ss and 4.326 MOhm at ff on the sign-off extraction (``signoff sim``). The core grew from 21782 um2 to 22649 um2.
+
+Gain on the extracted core
+--------------------------
+
+The extracted core adds about 48 fF of wiring to each pair gate, which the input modulator switches with the gate, and C_eq rose from about 16 fF to 19 fF. The channel bench at tt gave 45.53 dB with Cf of 4.07 um square (``signoff sim``, extracted core). The kit's model gives that capacitor 35.6 fF at tt, not the 33.1 fF used so far for c_eq_ff. Cf is now 3.9 um square, 32.8 fF at tt, which puts Cin/(Cf + C_eq) back near 200.
+
 Attempts at missed limits
 -------------------------
 

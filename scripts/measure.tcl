@@ -19,6 +19,19 @@ proc measure::number {text what} {
     return $value
 }
 
+# a SPICE value, with its scale suffix (5f, 2.4e-3, 1meg)
+proc measure::spice_number {text what} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(t|g|meg|k|mil|m|u|n|p|f)?$} $text -> mantissa suffix]} {
+        error "$what is not a SPICE number: \"$text\""
+    }
+    set value [number $mantissa $what]
+    if {$suffix ne ""} {
+        set value [expr {$value*[dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
 proc measure::positive {text what} {
     set value [number $text $what]
     if {$value <= 0.0} {
@@ -817,6 +830,110 @@ proc measure::integrate_psd {freqs psd fmin fmax} {
         set s0 $s1
     }
     return [expr {sqrt($power)}]
+}
+
+# netlists and device tables
+
+proc measure::read_lines {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
+# element lines of one subcircuit, continuation lines joined, names in lower case
+proc measure::subckt_lines {path subckt} {
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [read_lines $path] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set inside [expr {[string tolower $name] eq [string tolower $subckt]}]
+            if {$inside} { set found 1 }
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "$path: continuation line before any element in $subckt"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "$path: no subcircuit $subckt"
+    }
+    return [lmap line $lines {string tolower $line}]
+}
+
+# transistors of a flat subcircuit as {name drain gate source body}
+proc measure::subckt_transistors {path subckt} {
+    set devices {}
+    foreach line [subckt_lines $path $subckt] {
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [string index [lindex $fields 0] 0]
+        if {$kind ni {x m}} continue
+        if {[llength $fields] < 6 || ![string match *fet* [lindex $fields 5]]} {
+            error "$path: $subckt holds [lindex $fields 0], which is not a transistor of the kit"
+        }
+        lappend devices [lrange $fields 0 4]
+    }
+    if {[llength $devices] == 0} {
+        error "$path: no transistors in $subckt"
+    }
+    return $devices
+}
+
+# total capacitance of the capacitors in a subcircuit that touch net
+proc measure::subckt_capacitance {path subckt net} {
+    set total 0.0
+    foreach line [subckt_lines $path $subckt] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string index [lindex $fields 0] 0] ne "c"} continue
+        if {[llength $fields] < 4} {
+            error "$path: capacitor line \"$line\" has no value"
+        }
+        if {$net in [lrange $fields 1 2]} {
+            set total [expr {$total + [spice_number [lindex $fields 3] "capacitor [lindex $fields 0]"]}]
+        }
+    }
+    return $total
+}
+
+# one parameter of every device in ngspice's "show" tables, by the device
+# name as shown (ngspice cuts long names short)
+proc measure::show_values {path parameter} {
+    set values [dict create]
+    set names {}
+    foreach line [read_lines $path] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq "device"} {
+            set names [lrange $fields 1 end]
+        } elseif {[lindex $fields 0] eq $parameter && [llength $names]} {
+            if {[llength $fields] - 1 != [llength $names]} {
+                error "$path: [expr {[llength $fields] - 1}] values of $parameter for [llength $names] devices"
+            }
+            foreach name $names value [lrange $fields 1 end] {
+                dict set values $name [number $value "$parameter of $name"]
+            }
+            set names {}
+        }
+    }
+    if {[dict size $values] == 0} {
+        error "$path: no $parameter table"
+    }
+    return $values
 }
 
 # command scripts

@@ -124,6 +124,7 @@ measure::command "noise.tcl NOISEFILE GAINFILE FCLK FMIN FMAX KMAX CIN CG FOLDPA
     set total_rms [expr {hypot($held_rms, $cg_rms)}]
 
     set figures [list \
+        cg_ff [expr {$cg*1e15}] \
         noise_held_uvrms [expr {$held_rms*1e6}] \
         noise_cg_uvrms [expr {$cg_rms*1e6}] \
         noise_uvrms [expr {$total_rms*1e6}]]

@@ -349,62 +349,6 @@ C {lab_pin.sym} 1480 700 0 0 {name=l86 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 1520 730 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 700 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {series segment, area for 3 na sigma} 1440 745 0 0 0.25 0.25 {}
-C {capa.sym} 1900 -300 0 0 {name=CW1
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 1900 -330 0 1 {name=l89 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1900 -270 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {wire estimate} 1840 -255 0 0 0.25 0.25 {}
-C {capa.sym} 2020 -300 0 0 {name=CW2
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2020 -330 0 1 {name=l91 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 2020 -270 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {wire estimate} 1960 -255 0 0 0.25 0.25 {}
-C {capa.sym} 2140 -300 0 0 {name=CW3
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2140 -330 0 1 {name=l93 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 2140 -270 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {wire estimate} 2080 -255 0 0 0.25 0.25 {}
-C {capa.sym} 2260 -300 0 0 {name=CW4
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2260 -330 0 1 {name=l95 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 2260 -270 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {wire estimate} 2200 -255 0 0 0.25 0.25 {}
-C {capa.sym} 2380 -300 0 0 {name=CW5
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2380 -330 0 1 {name=l97 sig_type=std_logic lab=ota_out}
-C {lab_pin.sym} 2380 -270 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {wire estimate} 2320 -255 0 0 0.25 0.25 {}
-C {capa.sym} 2500 -300 0 0 {name=CW6
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2500 -330 0 1 {name=l99 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 2500 -270 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {wire estimate} 2440 -255 0 0 0.25 0.25 {}
-C {capa.sym} 2620 -300 0 0 {name=CW7
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2620 -330 0 1 {name=l101 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 2620 -270 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {wire estimate} 2560 -255 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -150 0 0 {name=MK1
 W=100
 L=0.5
