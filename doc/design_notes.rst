@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the channel, with its cause and the fix, or the reason it stands. Figures are from ngspice on the schematic (xschem netlists with junction areas and estimated wire loads) at the typical corner unless a corner is named. Runs named ``signoff sim`` used the project's configuration and benches.
+Each entry is a design failure met while building the channel, with its cause and the fix, or the reason it stands. Figures are from ngspice at the typical corner unless a corner is named. Entries before the core was drawn used the schematic (xschem netlists with junction areas and estimated wire loads), and later ones say whether they used the schematic or the extracted core. Runs named ``signoff sim`` used the project's configuration and benches.
 
 Gain far below 46 dB once the clock runs
 ----------------------------------------

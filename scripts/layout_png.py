@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=600):
     if not os.path.isfile(gds):
         sys.exit(f"no layout at {gds}")
     view = lay.LayoutView()
