@@ -29,6 +29,7 @@ check: netlists
 
 signoff: netlists layout
 	signoff run -j $$(nproc) signoff/core.toml
+	signoff run -j $$(nproc) signoff/held.toml
 	signoff run -j $$(nproc) signoff/macuvo.toml
 
 netlists: $(NETLISTS)

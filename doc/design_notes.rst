@@ -226,7 +226,7 @@ The first drawing of the core used fingers that suited the floor plan: 20 um for
 Clock coupling of the summing nodes
 -----------------------------------
 
-The first routing gave every net of a row its own track, in the order in which the row met them. In the input modulator this put sum_p's track next to the clock tracks, and the extraction gave sum_p 2.0 fF to p2 and 2.3 fF to p2b against 0.2 fF and 0.4 fF for sum_n. The folding nodes showed the same in the output modulator and in the single rows of the cascodes and folding sources (fp 69 fF in total against 62 fF for fn). Now the two summing nodes share one track, each on its own half of the modulator, the modulator's outputs change tracks at the core's axis (one over a jog on metal 3, the other under it on metal 1), and the pair, cascodes, folding sources and output cascodes are drawn as two cross-coupled rows in which the order of each pair's tracks is reversed. The extraction then gives each summing node 0.22 fF, 0.22 fF, 0.64 fF and 0.70 fF to p1, p1b, p2 and p2b, and the two nets of each pair the same total capacitance within 1.5 % (fp 93.6 fF against fn 92.2 fF, gp and gn 48.6 fF and 48.5 fF), from the extraction of ``signoff run signoff/core.toml``. A net's lowest track faces the next row's gate tracks or the body track, so the rails take the lowest track of every row.
+The first routing gave every net of a row its own track, in the order in which the row met them. In the input modulator this put sum_p's track next to the clock tracks, and the extraction gave sum_p 2.0 fF to p2 and 2.3 fF to p2b against 0.2 fF and 0.4 fF for sum_n. The folding nodes showed the same in the output modulator and in the single rows of the cascodes and folding sources (fp 69 fF in total against 62 fF for fn). Now the two summing nodes share one track, each on its own half of the modulator, the modulator's outputs change tracks at the core's axis (one over a jog on metal 3, the other under it on metal 1), and the pair, cascodes, folding sources and output cascodes are drawn as two cross-coupled rows in which the order of each pair's tracks is reversed. The extraction of the final drawing (0.9 um between track centres) gives each summing node 0.23 fF, 0.23 fF, 0.65 fF and 0.71 fF to p1, p1b, p2 and p2b, the same for sum_p and sum_n to 0.01 fF, and the two nets of each pair the same total wiring capacitance within 0.6 % (fp 84.4 fF against fn 84.3 fF, gp 46.6 fF against gn 46.3 fF), from the netlist that ``signoff run signoff/core.toml`` extracted in the CI run of this revision. A net's lowest track faces the next row's gate tracks or the body track, so the rails take the lowest track of every row.
 
 Latch-up spacing of the folding sources
 ---------------------------------------
