@@ -236,7 +236,7 @@ With the folding sources and the output cascodes in one guard ring, parts of the
 Held operating point on the sign-off extraction
 -----------------------------------------------
 
-On the netlist that ``signoff`` extracts from the drawn core the held operating point is no DC solution at tt: ngspice reaches it only by its transient fallback, 754 mV from vref, and the noise and loop benches fail. The cause is in Magic's SPICE writer. A shorted dummy has its source and drain on one node, and the extractor gives one of those two terminals no junction area. The writer then gives that terminal the node's whole area, on top of the areas that the node's other terminals already carry. The summing nodes, the pair's gates and the folding and output-cascode nodes all carry such dummies, so their junction areas in the netlist are 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The held operating point rests on a balance of femtoampere leakages at the summing nodes, which the frontend's compensating p+ diffusion sets to a few percent (see Held operating point and leakage), and 75 % more junction leakage breaks it. The same layout written by Magic with its area spread over each node's terminals (``ext2spice -d``, ``make layout``) keeps the drawn totals, and on that netlist the held point is a DC solution within 0.4 mV of vref at tt, 0.9 mV at ss and 4.8 mV at ff, with a phase margin of 106 deg, 107 deg and 105 deg (``signoff run signoff/held.toml``). The channel's configuration keeps the sign-off extraction, so its held rows stand open with a reason that starts with "tool:", and signoff/held.toml, which runs the two held benches on the spread netlist, stands in for them.
+On the netlist that ``signoff`` extracts from the drawn core the held operating point is no DC solution at tt: ngspice reaches it only by its transient fallback, 754 mV from vref, and the noise and loop benches fail. The cause is in Magic's SPICE writer. A shorted dummy has its source and drain on one node, and the extractor gives one of those two terminals no junction area. The writer then gives that terminal the node's whole area, on top of the areas that the node's other terminals already carry. The summing nodes, the pair's gates and the folding and output-cascode nodes all carry such dummies, so their junction areas in the netlist are 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The held operating point rests on a balance of femtoampere leakages at the summing nodes, which the frontend's compensating p+ diffusion sets to a few percent (see Held operating point and leakage), and 75 % more junction leakage breaks it. The same layout written by Magic with its area spread over each node's terminals (``ext2spice -d``, ``make layout``) keeps the drawn totals, and on that netlist the held point is a DC solution within 0.41 mV of vref at tt, 0.90 mV at ss and 4.78 mV at ff, with a phase margin of 105.3 deg, 105.8 deg and 104.5 deg (``signoff run signoff/held.toml`` in the CI run of this revision). The channel's configuration keeps the sign-off extraction, so its held rows stand open with a reason that starts with "tool:", and signoff/held.toml, which runs the two held benches on the spread netlist, stands in for them.
 
 Switched capacitance of the core alone
 --------------------------------------
@@ -251,7 +251,7 @@ The extracted core adds about 48 fF of wiring to each pair gate, which the input
 Attempts at missed limits
 -------------------------
 
-Noise. Attempt 1: the held-clock estimate of the first cut is 2.9 uVrms and meets the row, but the charge noise of the switched gate capacitance, 8 kT f_clk Cg, adds 2.1 mVrms with Cg of 671 fF (noise bench, ``signoff sim``, tt). Attempt 2: the smaller pair (Cg of 322 fF) brings it to 1.47 mVrms, with 2.93 uVrms held (same bench). Meeting 4 uVrms would need Cg under 1 aF at this placement, so no sizing reaches it (design review, finding 1). Attempt 3, the final design of this revision (pair cascodes, servo, bounded pseudo-resistors, Cf of 33.1 fF): 1505 uVrms at tt and 1593 uVrms at ff, with 2.93 uVrms and 3.14 uVrms held (whole ``signoff run`` of this revision, schematic). At ss the held operating point is not a DC solution, so no estimate is taken there. The row is out of reach at this placement and stays open until the locked limits carry it as such.
+Noise. Attempt 1: the held-clock estimate of the first cut is 2.9 uVrms and meets the row, but the charge noise of the switched gate capacitance, 8 kT f_clk Cg, adds 2.1 mVrms with Cg of 671 fF (noise bench, ``signoff sim``, tt). Attempt 2: the smaller pair (Cg of 322 fF) brings it to 1.47 mVrms, with 2.93 uVrms held (same bench). Meeting 4 uVrms would need Cg under 1 aF at this placement, so no sizing reaches it (design review, finding 1). Attempt 3, the final design of this revision (pair cascodes, servo, bounded pseudo-resistors, Cf of 33.1 fF): 1505 uVrms at tt and 1593 uVrms at ff, with 2.93 uVrms and 3.14 uVrms held (whole ``signoff run`` of this revision, schematic). At ss the held operating point is not a DC solution, so no estimate is taken there. On the drawn core the pair's gates carry about 47 fF of wiring each, which the modulator switches with them, and the estimate on the spread extraction is 1603 uVrms at tt, 1535 uVrms at ss and 1701 uVrms at ff, with 2.94 uVrms, 2.97 uVrms and 3.10 uVrms held (``signoff run signoff/held.toml`` in the CI run of this revision). The row is out of reach at this placement and stays open until the locked limits carry it as such.
 
 Bandwidth. Attempt 1: C0 from 3.36 pF to 1.65 pF, read with the held .ac bench, 7.0 kHz. Attempt 2: the same circuit read with tones and the clock running, 15.0 kHz at tt. The CI run gave 14.8 kHz at tt, 12.6 kHz at ss and 17.7 kHz at ff, which meets the row.
 
