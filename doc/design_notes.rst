@@ -248,6 +248,16 @@ Gain on the extracted core
 
 The extracted core adds about 48 fF of wiring to each pair gate, which the input modulator switches with the gate, and C_eq rose from about 16 fF to 19 fF. The channel bench at tt gave 45.53 dB with Cf of 4.07 um square (``signoff sim``, extracted core). The kit's model gives that capacitor 35.6 fF at tt, not the 33.1 fF used so far for c_eq_ff. Cf is now 3.9 um square, 32.8 fF at tt, which puts Cin/(Cf + C_eq) back near 200.
 
+Channel on the extracted core
+-----------------------------
+
+With the extracted core in place of the schematic one, the CI run of this revision gave a gain of 46.04 dB at tt, 45.72 dB at ss and 46.31 dB at ff, and C_eq of 16.5 fF, 18.3 fF and 15.0 fF, with Cf of 3.9 um square. THD at ss fell from -39.81 dB to -38.95 dB, and the ripple at mean + 3 sigma went from 37.1 uVpp to 33.3 uVpp at tt and from 23.3 uVpp to 20.4 uVpp at ss. The two held benches lost their DC solution at tt and at ss (see Held operating point on the sign-off extraction), and at ff they found one with the output 668 mV from vref, where the loop gain never falls through 1. The other rows kept their status.
+
+Step bench on the extracted core
+--------------------------------
+
+The step bench carries two channels, the one under test and its idle copy, to 1.86 ms. On the schematic it took about 28 minutes at each corner, and with the extracted core none of the three corners finished within the 30 minutes that signoff gives a run by default, so the first CI run on the extracted core had no figure for the high-pass corner or for either servo overshoot. The bench's entry now allows 90 minutes. The next two CI runs of this revision were cut off by restarts of the machine before the step bench finished, so these three rows have no figure on the extracted core yet.
+
 Attempts at missed limits
 -------------------------
 
@@ -255,7 +265,7 @@ Noise. Attempt 1: the held-clock estimate of the first cut is 2.9 uVrms and meet
 
 Bandwidth. Attempt 1: C0 from 3.36 pF to 1.65 pF, read with the held .ac bench, 7.0 kHz. Attempt 2: the same circuit read with tones and the clock running, 15.0 kHz at tt. The CI run gave 14.8 kHz at tt, 12.6 kHz at ss and 17.7 kHz at ff, which meets the row.
 
-THD. Attempt 1: -27.4 dB at ss with settle opening during the signal. Attempt 2: input started as settle opens, -39.2 dB at ss, bounded by the output drift. Attempt 3: with the servo holding the output at vref and the harmonics fitted together over the tail of a tone started at record, -40.03 dB at ss (whole ``signoff run`` of this revision, schematic), which meets the row with almost no margin. Attempt 4 is no new circuit: the same bench on the revision with the bottom-plate release element and the servo's latch keepers gave -39.81 dB at ss (``signoff sim``, schematic), which misses the row; see THD at ss for the cause found so far.
+THD. Attempt 1: -27.4 dB at ss with settle opening during the signal. Attempt 2: input started as settle opens, -39.2 dB at ss, bounded by the output drift. Attempt 3: with the servo holding the output at vref and the harmonics fitted together over the tail of a tone started at record, -40.03 dB at ss (whole ``signoff run`` of this revision, schematic), which meets the row with almost no margin. Attempt 4 is no new circuit: the same bench on the revision with the bottom-plate release element and the servo's latch keepers gave -39.81 dB at ss (``signoff sim``, schematic), which misses the row; see THD at ss for the cause found so far. The extracted core, with no change to the circuit, gave -38.95 dB at ss (CI run of this revision), so it is no new attempt.
 
 Ripple. Attempt 1: first cut over 8 mismatch samples at tt, 620 uVpp at mean + 3 sigma, which was mostly drift curvature in a linear detrend. Attempt 2: with the running-mean figure three of those samples read 0.5 uVpp to 16 uVpp, and the CI run with 16 samples gave 35.9 uVpp at tt and 22.5 uVpp at ss. The smaller pair chosen for gain raised the offset, and most samples drift far from vref within the window.
 

@@ -10,38 +10,58 @@ Macuvo is one recording channel of a multi-channel neural-probe readout chip in 
  clk --[clkgen]-- p1 p1b p2 p2b      settle, release, acquire      bias: vbn vbp vcp vcn
 ```
 
-The channel is a schematic design at the transistor level; nothing is drawn yet. It does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.5 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (17.6 Hz at tt and 58.6 Hz at ff from the step bench), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Were the corner that low, the switched-gate charge noise would reach about 0.3 Vrms at the output and use the whole swing. Both figures are reported as measured and stand unmet.
+Under the diagram, the core is the input modulator, the cascoded pair with the folded cascode and its trim nodes, and the output modulator. It is drawn in Magic. The frontend capacitors and pseudo-resistors, the bias, the clock-phase driver, the servo and the ripple filter are schematics and are not drawn yet.
+
+The core is drawn and every row of the channel is judged with its extraction in place of the schematic core. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (17.6 Hz to 58.6 Hz on the schematic core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
 
 ## Results
 
-Figures from ngspice on the schematics (nothing is drawn yet), from the whole `signoff run signoff/macuvo.toml` of this revision on 8 cores (CI run on a clean clone, 70 minutes). Corners: tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, ff at 1.9 V and 70 C with res and cap low. A blank cell is a corner that the row does not name. Rows with samples give |mean| + 3 sigma over 16 mismatch samples with fixed seeds. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance, and it excludes the electrode's own noise.
+Figures from ngspice, from the CI run on a clean clone of revision 38ba6a1 on 8 cores (the machine restarted before the step bench finished, so the three step rows have no figure on the extracted core yet), which ran `signoff run` whole on the three configurations in signoff/. The Netlist column says which core each figure ran on:
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Gain at 1 kHz, clock running (also function_tt) | 46 +/- 1 dB | 45.91 dB | 45.74 dB | 46.18 dB | met |
-| -3 dB bandwidth, against the passband peak | at least 7.5 kHz | 12.9 kHz | 10.8 kHz | 14.8 kHz | met |
-| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1505 uVrms | 1445 uVrms | 1593 uVrms | unmet, out of reach at this placement |
-| of which held-clock estimate | | 2.93 uVrms | 2.91 uVrms | 3.14 uVrms | |
-| Ripple and clock spikes, input-referred | at most 20 uVpp | 37.1 uVpp | 23.3 uVpp | | unmet |
-| THD, 3 mVpp at 2 kHz | at most -40 dB | | -39.81 dB | | unmet |
-| Loop phase margin, clock held, at a DC solution | at least 60 deg | 106.3 deg | 106.9 deg | 105.3 deg | met |
-| Supply power | at most 36 uW | 27.1 uW | | | met |
-| Noise efficiency factor (stretch) | at most 3.5 | 2241 | 2207 | 2257 | unmet, gates nothing |
-| Bias start-up, worst of two ramps | at most 100 us | 4.4 us | 5.8 us | 3.0 us | met |
-| Output DC in record (project row) | within 20 mV | 15.1 mV | 8.4 mV | | met |
-| Output drift in record (project row) | at most 0.35 mV/ms | 64 mV/ms | 40 mV/ms | | unmet |
-| Output after a restart of chopping (project row) | within 110 mV | 6.5 mV | | | met |
-| High-pass corner, step in record (project row) | at most 0.5 Hz | 17.6 Hz | 22.4 Hz | 58.6 Hz | unmet, out of reach at this placement |
-| Held operating point off vref, a DC solution (project row) | at most 50 mV | 0.33 mV | 0.82 mV | 4.8 mV | met |
-| Release element current (project row) | at most 1 pA | 0.50 pA | 0.32 pA | 0.17 pA | met |
-| Servo overshoot, fast acquire (project row) | at most 10 % | 3.5 % | 4.1 % | 6.0 % | met |
-| Servo overshoot, acquire alone (project row) | at most 10 % | 12.1 % | 7.9 % | 14.6 % | unmet at tt and ff |
-| Servo supply power (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.99 uW | met |
-| Model against transistors, clock control logic and its flow | | | | | not built |
+- extracted: signoff's own extraction of the drawn core (capacitance only), with every other block from its schematic (signoff/macuvo.toml)
+- spread: Magic's extraction of the same layout with each node's junction area spread over its terminals (signoff/held.toml, see below)
+- schematic: a bench that holds no core (the release element and the servo alone)
 
-The start-up fault (the start-up device disconnected) is caught by the startup row.
+Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and ff at 1.9 V and 70 C with res and cap low. A blank cell is a corner that the row does not name. Rows with samples give |mean| + 3 sigma over 16 mismatch samples with fixed seeds. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance, and it excludes the electrode's own noise.
+
+| Row | Limit | tt | ss | ff | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Gain at 1 kHz, clock running (also function_tt) | 46 +/- 1 dB | 46.04 dB | 45.72 dB | 46.31 dB | extracted | met |
+| -3 dB bandwidth, against the passband peak | at least 7.5 kHz | 12.8 kHz | 10.8 kHz | 15.1 kHz | extracted | met |
+| Ripple and clock spikes, input-referred | at most 20 uVpp | 33.3 uVpp | 20.4 uVpp | | extracted | unmet |
+| THD, 3 mVpp at 2 kHz | at most -40 dB | | -38.95 dB | | extracted | unmet |
+| Supply power | at most 36 uW | 27.4 uW | | | extracted | met |
+| Bias start-up, worst of two ramps | at most 100 us | 4.6 us | 6.0 us | 3.2 us | extracted | met |
+| Output DC in record (project row) | within 20 mV | 14.8 mV | 11.7 mV | | extracted | met |
+| Output drift in record (project row) | at most 0.35 mV/ms | 59 mV/ms | 42 mV/ms | | extracted | unmet |
+| Output after a restart of chopping (project row) | within 110 mV | 7.8 mV | | | extracted | met |
+| High-pass corner, step in record (project row) | at most 0.5 Hz | not read | not read | not read | extracted | unmet, out of reach at this placement |
+| Servo overshoot, fast acquire (project row) | at most 10 % | not read | not read | not read | extracted | open, no figure yet |
+| Servo overshoot, acquire alone (project row) | at most 10 % | not read | not read | not read | extracted | unmet on the schematic core (12.1 %, 7.9 %, 14.6 %), no figure yet |
+| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | no DC solution | 1469 uVrms, 668 mV off vref | extracted | unmet (tool, see below) |
+| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1603 uVrms | 1535 uVrms | 1701 uVrms | spread | unmet, out of reach at this placement |
+| of which held-clock estimate | | 2.94 uVrms | 2.97 uVrms | 3.10 uVrms | spread | |
+| Noise efficiency factor (stretch) | at most 3.5 | 2387 | 2339 | 2415 | spread | unmet, gates nothing |
+| Loop phase margin, clock held, at a DC solution | at least 60 deg | no DC solution | 105.8 deg | no crossing, 668 mV off vref | extracted | open (tool) |
+| Loop phase margin, clock held, at a DC solution | at least 60 deg | 105.3 deg | 105.8 deg | 104.5 deg | spread | met |
+| Held operating point off vref, a DC solution (project row) | at most 50 mV | no DC solution | no DC solution | 668 mV | extracted | open (tool) |
+| Held operating point off vref, a DC solution (project row) | at most 50 mV | 0.41 mV | 0.90 mV | 4.78 mV | spread | met |
+| R_sc of the core, clock running (core configuration) | 4.3 to 5.4 MOhm | 4.32 MOhm | 4.35 MOhm | 4.33 MOhm | extracted | met |
+| Release element current (project row) | at most 1 pA | 0.44 pA | 0.34 pA | 0.08 pA | schematic | met |
+| Servo supply power (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.99 uW | schematic | met |
+| Model against transistors, clock control logic and its flow | | | | | | not built |
+
+The extraction that signoff makes of the core gives each shorted dummy switch the whole junction area of its node as well as the device that already carries it, so the summing nodes carry 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The extra leakage upsets the femtoampere balance at the summing nodes, and the two benches that hold the clock find no DC solution at tt and ss and a wrong one at ff. These rows stay open with reasons that start with "tool:". signoff/held.toml runs the same two benches on Magic's extraction of the same layout with each node's area spread over its terminals, and those are the figures the design is judged by. The benches with the clock running are not upset by the leakage and use the sign-off extraction.
+
+signoff/core.toml signs off the core alone and passes (SIGNOFF PASS). DRC gives zero errors with the kit's KLayout deck and with Magic's full rules, LVS matches 67 devices and 15 ports, and the capacitance extraction adds 1578 fF of wiring. Its row is R_sc above. Two planted faults are caught. The start-up device disconnected (tests/faults/startup_open.patch) is caught by the startup row, and one broken connection in the layout script (tests/faults/layout_open.patch) is caught by LVS.
 
 Only SIGNOFF PASS is signed off. Every row that is not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+
+## Layout
+
+![core layout](doc/core_layout.png)
+
+The core measures 101.8 um by 222.5 um (22649 um2). The input pair is a common centroid of two cross-coupled rows with dummy fingers at both ends. The mirror, the cascodes, the folding sources and the output cascodes are interdigitated. The two modulators are mirror-symmetric about the core's axis, and each switch sits between its two half-size dummies. The clock tracks run past both summing nodes alike, so each summing node sees the same coupling (0.23 fF from p1 and p1b, 0.65 fF from p2 and 0.71 fF from p2b, the same for both nodes to 0.01 fF, in the extraction that signoff made of the core in the CI run). Each group has its own guard ring, and every port is labelled on metal in the top cell. `make layout` draws it with layout/core.tcl from the kit's device generators, and `make layout-png` draws the picture with KLayout's Python module.
 
 ## Use
 
@@ -64,11 +84,11 @@ After power-up and after every restart of chopping, the controls run a start seq
 On a machine with the tools below, two commands do all the set-up:
 
 ```
-make          # netlists from the schematics, then the channel bench at the typical corner
+make          # netlists from the schematics, the core's layout and extraction, then the channel bench at tt
 make check    # tests of the measurement scripts
 ```
 
-The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run signoff/macuvo.toml` runs every bench at every corner that its row names and judges the figures; its last line is the verdict, and only SIGNOFF PASS is signed off. Longer runs outside CI are make targets: `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). Their last results are in `doc/design_notes.rst` and `doc/design_review.rst`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` with `PDK=sky130A`, and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the three configurations (core, held and macuvo). Longer runs outside CI are make targets: `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). Their last results, which ran on the schematic core before it was drawn, are in `doc/design_notes.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -76,17 +96,19 @@ The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sk
 |---|---|
 | xschem/ | leaf cells: chopper, core, frontend, bias, clkgen, servo, ripple_filter |
 | spice/ | the hand-written top level, macuvo |
-| benches/ | ngspice testbenches, the electrode and control fixture, and the bench list shared by both configurations |
+| layout/ | the Magic scripts that draw the core and make its spread extraction |
+| benches/ | ngspice testbenches, the electrode and control fixture, the channel's bench list and the held benches' list, which both channel configurations include |
 | scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot) |
-| tests/ | tcltest tests of the measurement code, its inputs in tests/cases/, the planted fault in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| tests/ | tcltest tests of the measurement code, its inputs in tests/cases/, the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (core, held and macuvo), the locked limits and the list of open items |
 | sweeps/ | the configurations of the crossings and of the THD run with 3 sigma offsets, outside CI |
-| doc/ | design review findings and design notes |
+| doc/ | design review findings, design notes and the layout picture |
 
 ## Benches
 
 | Bench | Figures | Method |
 |---|---|---|
+| core | rsc_mohm | the core alone with the clock running, 1 mV across the summing nodes in each sign for ten periods, R_sc from the charge carried |
 | channel | gain_db, c_eq_ff, out_dc, sum_p_dc, sum_n_dc | ten tones of 0.1 mV from 1 kHz to 20 kHz starting at record, fitted together over a quadratic tail from 0.2 ms to 1.2 ms into record; gain of the 1 kHz tone |
 | bandwidth | f3db_hz, gain_peak_db | the same deck, -3 dB point above the passband peak |
 | noise | noise_uvrms, noise_held_uvrms, noise_cg_uvrms, nef, held_offset_mv | .noise with the clock held at a DC solution, contributions ahead of the output modulator folded, plus 8 kT f_clk Cg referred to the input |
@@ -101,4 +123,4 @@ The project needs ngspice, xschem, tclsh with tcllib, GNU make and patch, the sk
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 
-Times of the CI run of this revision (70 minutes on 8 cores), for one simulation each (ngspice, one thread, wall time read from its run folder while the other runs shared the cores): the step bench, which carries two channels to 1.86 ms, about 28 minutes at each corner, and signoff starts it last, so it is the tail of the run; the tone deck about 14 minutes at each corner, run once for the channel bench and once more for the bandwidth bench; THD about 14 minutes; each ripple and chopstart sample 4 to 5.5 minutes; power about 4 minutes; servopower, release, start-up, loop and noise under 2 minutes. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
+Times of the CI run above on 8 cores, for one simulation each (ngspice, one thread, wall time read from its run folder while the other runs shared the cores): the step bench, which carries two channels to 1.86 ms, took about 28 minutes at each corner on the schematic core and more than 30 minutes on the extracted core, and signoff starts it last, so it is the tail of the run; the tone deck about 25 minutes at each corner, run once for the channel bench and once more for the bandwidth bench; THD about 20 minutes; power about 6 minutes; the core bench, servopower, release, start-up, loop and noise under 2 minutes each. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
