@@ -256,7 +256,7 @@ With the extracted core in place of the schematic one, the CI run of this revisi
 Step bench on the extracted core
 --------------------------------
 
-The step bench carries two channels, the one under test and its idle copy, to 1.86 ms. On the schematic it took about 28 minutes at each corner, and with the extracted core none of the three corners finished within the 30 minutes that signoff gives a run by default, so the first CI run on the extracted core had no figure for the high-pass corner or for either servo overshoot. The bench's entry now allows 90 minutes. The next two CI runs of this revision were cut off by restarts of the machine before the step bench finished, so these three rows have no figure on the extracted core yet.
+The step bench carries two channels, the one under test and its idle copy, to 1.86 ms. On the schematic it took about 28 minutes at each corner, and with the extracted core none of the three corners finished within the 30 minutes that signoff gives a run by default, so the first CI run on the extracted core had no figure for the high-pass corner or for either servo overshoot. The bench's entry now allows 90 minutes. Two CI runs of this revision were cut off by restarts of the machine before the step bench finished. The third ran whole in 108 minutes, and its step runs took 45 minutes at tt, 47 minutes at ss and 42 minutes at ff. On the extracted core the high-pass corner is 21.3 Hz at tt, 30.3 Hz at ss and 36.4 Hz at ff (17.6 Hz, 22.4 Hz and 58.6 Hz on the schematic), the fast-acquire overshoot 3.9 %, 4.1 % and 6.9 %, which meets its row, and the hand-off overshoot 15.4 %, 11.9 % and 17.6 % (12.1 %, 7.9 % and 14.6 % on the schematic), which now misses at ss as well. The cause of the change was not traced. signoff notes that this bench's operating point at time zero was reached only by ngspice's transient fallback; the bench measures after the 1.2 ms start sequence, which settles every node from that point.
 
 Attempts at missed limits
 -------------------------
@@ -273,9 +273,9 @@ Ripple. Attempt 3: with the servo holding the output near vref, 16 samples gave 
 
 Output DC and drift in record. Attempt 1 (first cut, no servo): the output drifted at hundreds of mV/ms to a rail. Attempt 2 (first servo, hold after release with acquire): 0.58 V off within 0.5 ms of record at tt, from the release loop gain of 180 (hand run). Attempt 3 (servo with the acquire-alone step): out - vref at the end of the 0.2 ms window gave |mean| + 3 sigma of 18.8 mV at tt and 8.9 mV at ss, which meets the out_dc row, but the drift over the window was 104 mV/ms at tt and 61 mV/ms at ss against 0.35 mV/ms (whole ``signoff run`` of this revision, schematic). The acquire-alone loop has not settled in its 80 periods, and the held trim leaves a current error on the 3 ms record plant. A longer or faster acquire-alone step and a record integrator are the next steps (design review, findings 25 and 27).
 
-High-pass corner. Attempt 1: the first cut's corner was near 390 Hz (step transient against an idle copy), because the output modulator and the pair's Cgd gave the running output a conductance of about 15 nS. Attempt 2: the pair cascodes removed that path, and a current step gave a time constant of 3.0 ms, a corner near 54 Hz (hand run, tt). A corner of 0.5 Hz needs a running DC gain near 136 dB at every corner, which a single folded cascode does not reach, so the row is out of reach at this placement.
+High-pass corner. Attempt 1: the first cut's corner was near 390 Hz (step transient against an idle copy), because the output modulator and the pair's Cgd gave the running output a conductance of about 15 nS. Attempt 2: the pair cascodes removed that path, and a current step gave a time constant of 3.0 ms, a corner near 54 Hz (hand run, tt). A corner of 0.5 Hz needs a running DC gain near 136 dB at every corner, which a single folded cascode does not reach, so the row is out of reach at this placement. The extracted core, with no change to the circuit, gave 21.3 Hz at tt, 30.3 Hz at ss and 36.4 Hz at ff (CI run of this revision), so it is no new attempt.
 
-Servo hand-off overshoot. Attempt 1: the second-cut servo gave 6.8 % at tt and 6.1 % at ss, and 55 % at ff, which came from the counter that lost its state there (step bench, ``signoff sim``, schematic). Attempt 2: with the bottom-plate release element and the latch keepers, 12.1 % at tt and 14.6 % at ff (same bench). Attempt 3: the proportional capacitor from 18 um to 22 um square, to put the integral zero at a sixth of the record crossover in place of a third, raised the overshoot to 16.8 % at tt and 17.4 % at ff and lowered it to 9.6 % at ss (same bench), so the zero is not what sets it, and the faster poles of the loop (the integrator amplifier, the ripple filter) and the release element's opening are the suspects; the capacitor went back to 18 um. With it the ripple bench with nominal devices gave a drift of 4.8 mV/ms at tt and 6.4 mV/ms at ss, against 9.9 mV/ms at ss with 18 um. The row stays open.
+Servo hand-off overshoot. Attempt 1: the second-cut servo gave 6.8 % at tt and 6.1 % at ss, and 55 % at ff, which came from the counter that lost its state there (step bench, ``signoff sim``, schematic). Attempt 2: with the bottom-plate release element and the latch keepers, 12.1 % at tt and 14.6 % at ff (same bench). Attempt 3: the proportional capacitor from 18 um to 22 um square, to put the integral zero at a sixth of the record crossover in place of a third, raised the overshoot to 16.8 % at tt and 17.4 % at ff and lowered it to 9.6 % at ss (same bench), so the zero is not what sets it, and the faster poles of the loop (the integrator amplifier, the ripple filter) and the release element's opening are the suspects; the capacitor went back to 18 um. With it the ripple bench with nominal devices gave a drift of 4.8 mV/ms at tt and 6.4 mV/ms at ss, against 9.9 mV/ms at ss with 18 um. The extracted core, with no change to the circuit, gave 15.4 % at tt, 11.9 % at ss and 17.6 % at ff (CI run of this revision), so it is no new attempt. The row stays open.
 
 Release element current. Attempt 1: transmission-gate switches on two 2.6 fF capacitors in antiphase, -0.12 pA at tt, +1.28 pA at ss and -0.65 pA at ff, read on a bench that resolved only 0.4 pA. Attempt 2: with the bench resolved to 0.1 pA, slower gate edges (inverters at L of 0.5 um and 1 um) moved the error between corners (-0.29 pA, -2.48 pA and -0.30 pA at tt, ss and ff for one variant) without bringing all three under 1 pA (hand runs). Attempt 3: the element as built gave -0.76 pA at tt, +0.83 pA at ss and -1.90 pA at ff (whole ``signoff run`` of this revision, schematic). The error grows with the square of the triangle, so bottom-plate sampling, which takes the voltage-dependent charge off the switched node, is the next attempt.
 

@@ -12,11 +12,11 @@ Macuvo is one recording channel of a multi-channel neural-probe readout chip in 
 
 Under the diagram, the core is the input modulator, the cascoded pair with the folded cascode and its trim nodes, and the output modulator. It is drawn in Magic. The frontend capacitors and pseudo-resistors, the bias, the clock-phase driver, the servo and the ripple filter are schematics and are not drawn yet.
 
-The core is drawn and every row of the channel is judged with its extraction in place of the schematic core. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (17.6 Hz to 58.6 Hz on the schematic core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
+The core is drawn and every row of the channel is judged with its extraction in place of the schematic core. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (21.3 Hz at tt, 30.3 Hz at ss and 36.4 Hz at ff on the extracted core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
 
 ## Results
 
-Figures from ngspice, from the CI run on a clean clone of revision 38ba6a1 on 8 cores (the machine restarted before the step bench finished, so the three step rows have no figure on the extracted core yet), which ran `signoff run` whole on the three configurations in signoff/. The Netlist column says which core each figure ran on:
+Figures from ngspice, from the CI run on a clean clone of revision 38ba6a1 on 8 cores (108 minutes), which ran `signoff run` whole on the three configurations in signoff/. The Netlist column says which core each figure ran on:
 
 - extracted: signoff's own extraction of the drawn core (capacitance only), with every other block from its schematic (signoff/macuvo.toml)
 - spread: Magic's extraction of the same layout with each node's junction area spread over its terminals (signoff/held.toml, see below)
@@ -35,9 +35,9 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 | Output DC in record (project row) | within 20 mV | 14.8 mV | 11.7 mV | | extracted | met |
 | Output drift in record (project row) | at most 0.35 mV/ms | 59 mV/ms | 42 mV/ms | | extracted | unmet |
 | Output after a restart of chopping (project row) | within 110 mV | 7.8 mV | | | extracted | met |
-| High-pass corner, step in record (project row) | at most 0.5 Hz | not read | not read | not read | extracted | unmet, out of reach at this placement |
-| Servo overshoot, fast acquire (project row) | at most 10 % | not read | not read | not read | extracted | open, no figure yet |
-| Servo overshoot, acquire alone (project row) | at most 10 % | not read | not read | not read | extracted | unmet on the schematic core (12.1 %, 7.9 %, 14.6 %), no figure yet |
+| High-pass corner, step in record (project row) | at most 0.5 Hz | 21.3 Hz | 30.3 Hz | 36.4 Hz | extracted | unmet, out of reach at this placement |
+| Servo overshoot, fast acquire (project row) | at most 10 % | 3.9 % | 4.1 % | 6.9 % | extracted | met |
+| Servo overshoot, acquire alone (project row) | at most 10 % | 15.4 % | 11.9 % | 17.6 % | extracted | unmet |
 | Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | no DC solution | 1469 uVrms, 668 mV off vref | extracted | unmet (tool, see below) |
 | Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1603 uVrms | 1535 uVrms | 1701 uVrms | spread | unmet, out of reach at this placement |
 | of which held-clock estimate | | 2.94 uVrms | 2.97 uVrms | 3.10 uVrms | spread | |
@@ -123,4 +123,4 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 
-Times of the CI run above on 8 cores, for one simulation each (ngspice, one thread, wall time read from its run folder while the other runs shared the cores): the step bench, which carries two channels to 1.86 ms, took about 28 minutes at each corner on the schematic core and more than 30 minutes on the extracted core, and signoff starts it last, so it is the tail of the run; the tone deck about 25 minutes at each corner, run once for the channel bench and once more for the bandwidth bench; THD about 20 minutes; power about 6 minutes; the core bench, servopower, release, start-up, loop and noise under 2 minutes each. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
+Times of the CI run above (108 minutes on 8 cores), for one simulation each (ngspice, one thread, wall time read from its run folder while the other runs shared the cores): the step bench, which carries two channels to 1.86 ms, took 45 minutes at tt, 47 minutes at ss and 42 minutes at ff, and signoff starts it last, so it is the tail of the run; the tone deck 20 to 22 minutes at each corner, run once for the channel bench and once more for the bandwidth bench; THD 22 minutes; power 7 minutes; each of the 32 ripple samples and the 16 chop-start samples about 7 minutes; the core bench, servopower, release, start-up, loop and noise under 2 minutes each. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
