@@ -12,11 +12,11 @@ Macuvo is one recording channel of a multi-channel neural-probe readout chip in 
 
 Under the diagram, the core is the input modulator, the cascoded pair with the folded cascode and its trim nodes, and the output modulator. It is drawn in Magic. The frontend capacitors and pseudo-resistors, the bias, the clock-phase driver, the servo and the ripple filter are schematics and are not drawn yet.
 
-The core is drawn and every row of the channel is judged with its extraction in place of the schematic core. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (21.3 Hz at tt, 30.3 Hz at ss and 36.4 Hz at ff on the extracted core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
+Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (21.3 Hz at tt, 30.3 Hz at ss and 36.4 Hz at ff on the extracted core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
 
 ## Results
 
-Figures from ngspice, from the CI run on a clean clone of revision 38ba6a1 on 8 cores (108 minutes), which ran `signoff run` whole on the three configurations in signoff/. The Netlist column says which core each figure ran on:
+Figures from ngspice, from the CI run on a clean clone of revision 38ba6a1 on 8 cores (108 minutes), which ran `signoff run` whole on the three configurations in signoff/. Its last lines were SIGNOFF PASS for core and for held, and SIGNOFF OPEN for macuvo, whose unmet rows stand in `signoff/pending`. The Netlist column says which core each figure ran on:
 
 - extracted: signoff's own extraction of the drawn core (capacitance only), with every other block from its schematic (signoff/macuvo.toml)
 - spread: Magic's extraction of the same layout with each node's junction area spread over its terminals (signoff/held.toml, see below)
@@ -123,4 +123,4 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 
-Times of the CI run above (108 minutes on 8 cores), for one simulation each (ngspice, one thread, wall time read from its run folder while the other runs shared the cores): the step bench, which carries two channels to 1.86 ms, took 45 minutes at tt, 47 minutes at ss and 42 minutes at ff, and signoff starts it last, so it is the tail of the run; the tone deck 20 to 22 minutes at each corner, run once for the channel bench and once more for the bandwidth bench; THD 22 minutes; power 7 minutes; each of the 32 ripple samples and the 16 chop-start samples about 7 minutes; the core bench, servopower, release, start-up, loop and noise under 2 minutes each. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
+Times of the CI run above (108 minutes on 8 cores), for one simulation each (ngspice, one thread, wall time read from its run folder while the other runs shared the cores): the step bench, which carries two channels to 1.86 ms, took 45 minutes at tt, 47 minutes at ss and 42 minutes at ff, and signoff starts it last, so it is the tail of the run; the tone deck 20 to 22 minutes at each corner, run once for the channel bench and once more for the bandwidth bench; THD 22 minutes; power 7 minutes; each of the 32 ripple samples and the 16 chop-start samples 6 to 8 minutes; the core bench, servopower, release, start-up, loop and noise under 2 minutes each. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
