@@ -1,10 +1,12 @@
+PDK ?= sky130A
+
 CELLS := chopper core frontend bias clkgen servo ripple_filter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout layout-png channel check signoff gmin crossings thd3sigma clean
+.PHONY: all netlists layout layout-png channel check signoff gmin step settled crossings thd3sigma clean
 
 all: netlists layout channel
 
@@ -48,9 +50,17 @@ clean:
 gmin: netlists
 	signoff sim signoff/macuvo.toml gmin --corner ff --out build/gmin
 
+# the step bench at the corners that CI leaves out
+step: netlists layout
+	signoff sim signoff/macuvo.toml step --corner ss,ff -j 2 --out build/step
+
+# two mismatch samples of the ripple deck at tt carried to 5 ms
+settled: netlists layout
+	signoff sim signoff/macuvo.toml settled --corner tt --samples 2 -j 2 --out build/settled
+
 # the crossings of the specification's ranges, outside CI; ss at 0 C is the ss corner of CI
 CROSSINGS := ff_hot_low ff_passives_high ss_passives_low
-CROSSING_BENCHES := startup release noise loop power channel
+CROSSING_BENCHES := startup release noise loop ripple channel
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)-$(bench).log))
 
 crossings: $(CROSSING_RUNS)

@@ -15,15 +15,16 @@ cload out 0 0.5p
 .ends idle_channel
 
 * reference, clock and the start sequence of the clock control, each behind its own impedance
-* settle 32 periods, release alone 48, release with acquire 80, acquire alone 80, then record
-.subckt drive vdd vref clk settle release acquire period=5u
-.param t_settle={32*period}
-.param t_acquire={80*period}
-.param t_hold={160*period}
-.param t_record={240*period}
+* settle 32 periods, release alone 48, release with acquire 80, acquire alone 80, then record;
+* a restart holds phase 1 with settle high for the time held before the clock runs
+.subckt drive vdd vref clk settle release acquire period=5u held=0
+.param t_settle={held+32*period}
+.param t_acquire={held+80*period}
+.param t_hold={held+160*period}
+.param t_record={held+240*period}
 vref vref_s 0 0.9
 rref vref_s vref 1k
-vclk clk_s 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
+vclk clk_s 0 pulse({vdd} 0 {held+period/2-5n} 5n 5n {period/2-5n} {period})
 rclk clk_s clk 1k
 vsettle settle_s 0 pwl(0 {vdd} {t_settle} {vdd} {t_settle+5n} 0)
 rsettle settle_s settle 1k

@@ -2,6 +2,9 @@ Macuvo distortion for 3 mVpp at 2 kHz from the start of record
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../spice/macuvo.spice
 .include fixture.spice
+
+* 1e-3 moves the distortion by 0.32 dB against 1e-4, under a tenth of its margin
+.option reltol=1e-3
 .param vdd=1.7
 
 vdd vdd 0 {vdd}
@@ -11,8 +14,10 @@ xelectrode src inp vref inn electrode
 xdut vdd 0 inp inn vref clk settle release acquire out macuvo
 cload out 0 0.5p
 
+* the tone lifts the output's mid-line by about 0.13 V with a time constant near 1.2 ms,
+* and the window opens once it lies within 5 mV of its final level, near 5.7 ms
 .save v(out)
-.tran 0.2u 2.4m 0 0.2u
+.tran 0.2u 7m 0 0.2u
 
 .control
 set wr_singlescale

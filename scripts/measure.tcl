@@ -541,6 +541,91 @@ proc measure::decay_fit {times values from to} {
     return [dict create tau $tau amplitude $amplitude]
 }
 
+# mean over each whole period from START to the end of the data, at the period's centre
+proc measure::period_means {times values start period} {
+    check_series $times $values
+    if {$period <= 0.0} {
+        error "period must be positive, got $period"
+    }
+    set count [expr {int(floor(([lindex $times end] - $start)/$period + 1e-9))}]
+    if {$start < [lindex $times 0] || $count < 1} {
+        error "no whole period of $period s between $start s and the data end [lindex $times end] s"
+    }
+    set centres {}
+    set means {}
+    for {set k 0} {$k < $count} {incr k} {
+        set from [expr {$start + $k*$period}]
+        lappend centres [expr {$from + 0.5*$period}]
+        lappend means [mean $times $values $from [expr {$from + $period}]]
+    }
+    return [list $centres $means]
+}
+
+# final + amplitude exp(-(t - t0)/tau) with t0 the first time, by least squares: the two
+# linear terms are solved at each tau of a log grid, and the best tau refined by golden
+# section; a best tau at either end of the grid means no settling that the data can show
+proc measure::settling_fit {times values} {
+    set count [llength $values]
+    if {$count < 4 || [llength $times] != $count} {
+        error "a settling fit needs 4 or more points, got $count"
+    }
+    set t0 [lindex $times 0]
+    set span [expr {[lindex $times end] - $t0}]
+    if {$span <= 0.0} {
+        error "a settling fit needs rising times"
+    }
+    set residual {{tau} {
+        upvar 1 times times values values t0 t0
+        set n 0.0; set se 0.0; set see 0.0; set sy 0.0; set sey 0.0
+        foreach t $times y $values {
+            set e [expr {exp(-($t - $t0)/$tau)}]
+            set n [expr {$n + 1.0}]
+            set se [expr {$se + $e}]
+            set see [expr {$see + $e*$e}]
+            set sy [expr {$sy + $y}]
+            set sey [expr {$sey + $e*$y}]
+        }
+        lassign [measure::solve [list [list $n $se] [list $se $see]] [list $sy $sey]] final amplitude
+        set sum 0.0
+        foreach t $times y $values {
+            set sum [expr {$sum + ($y - $final - $amplitude*exp(-($t - $t0)/$tau))**2}]
+        }
+        return [list $sum $final $amplitude]
+    }}
+
+    set low [expr {log($span/(20.0*$count))}]
+    set high [expr {log(20.0*$span)}]
+    set steps 200
+    set best 0
+    set least Inf
+    for {set i 0} {$i <= $steps} {incr i} {
+        set sum [lindex [apply $residual [expr {exp($low + ($high - $low)*$i/$steps)}]] 0]
+        if {$sum < $least} {
+            set least $sum
+            set best $i
+        }
+    }
+    if {$best == 0 || $best == $steps} {
+        error "no settling within the data: the best time constant lies at the edge of [format %.3g [expr {exp($low)}]] s to [format %.3g [expr {exp($high)}]] s"
+    }
+
+    set a [expr {$low + ($high - $low)*($best - 1)/$steps}]
+    set b [expr {$low + ($high - $low)*($best + 1)/$steps}]
+    set golden [expr {0.5*(sqrt(5.0) - 1.0)}]
+    for {set i 0} {$i < 60} {incr i} {
+        set c [expr {$b - $golden*($b - $a)}]
+        set d [expr {$a + $golden*($b - $a)}]
+        if {[lindex [apply $residual [expr {exp($c)}]] 0] < [lindex [apply $residual [expr {exp($d)}]] 0]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set tau [expr {exp(0.5*($a + $b))}]
+    lassign [apply $residual $tau] sum final amplitude
+    return [dict create final $final amplitude $amplitude tau $tau t0 $t0]
+}
+
 proc measure::detrend {times values from to} {
     lassign [weighted_samples $times $values $from $to] times values weights
     set middle [expr {0.5*($from + $to)}]

@@ -8,7 +8,7 @@ measure::command "servo.tcl FILE ACQUIRE HOLD RECORD" 4 4 {
     if {!($acquire < $hold && $hold < $record)} {
         error "ACQUIRE, HOLD and RECORD must rise, got $acquire $hold $record"
     }
-    lassign [measure::columns $path 4] times out idle vref
+    lassign [measure::columns $path 3] times out vref
     set error [lmap a $out b $vref {expr {$a - $b}}]
 
     # the fast loop against the release plant, then the loop against the record plant
