@@ -5,8 +5,6 @@ Macuvo servo supply power in each of its modes, the servo alone on its own suppl
 .include ../build/xschem/servo.spice
 .include fixture.spice
 
-* a figure in nanowatts, so reltol 1e-3 serves
-.option reltol=1e-3
 .param vdd=1.8
 
 vdd vdd 0 {vdd}

@@ -77,7 +77,7 @@ The core measures 101.8 um by 222.5 um (22649 um2). The input pair is a common c
 | acquire | input | runs the servo while high: fast while release is also high, slower against the record plant while release is low; low holds the trim |
 | out | output | filter output, drives 0.5 pF |
 
-After power-up and after every restart of chopping, the controls run a start sequence on the clock: settle for 32 periods, release alone for 48, release with acquire for 80, acquire alone for 80, then record from 1.2 ms. Every transient bench follows it, each control through 1 kOhm with 5 ns edges like the clock. Benches that hold the clock (loop gain, noise) hold it high with every control low.
+After power-up and after every restart of chopping, the controls run a start sequence on the clock: settle for 32 periods, release alone for 48, release with acquire for 80, acquire alone for 80, then record 1.2 ms after the clock starts. Every transient bench follows it, each control through 1 kOhm with 5 ns edges like the clock. The ripple, servo and settled benches first hold phase 1 with settle high for 20 periods, as the clock control will hold the channel in reset, so their record starts at 1.3 ms. Benches that hold the clock (loop gain, noise) hold it high with every control low.
 
 ## Set-up
 
@@ -88,7 +88,7 @@ make          # netlists from the schematics, the core's layout and extraction, 
 make check    # tests of the measurement scripts
 ```
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` with `PDK=sky130A`, and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the three configurations (core, held and macuvo). Longer runs outside CI are make targets: `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). Their last results, which ran on the schematic core before it was drawn, are in `doc/design_notes.rst` and `doc/design_review.rst`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the three configurations (core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench at ss and ff), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` and `make settled` on this revision are in `doc/design_notes.rst`. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -109,17 +109,16 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | Bench | Figures | Method |
 |---|---|---|
 | core | rsc_mohm | the core alone with the clock running, 1 mV across the summing nodes in each sign for ten periods, R_sc from the charge carried |
-| channel | gain_db, c_eq_ff, out_dc, sum_p_dc, sum_n_dc | ten tones of 0.1 mV from 1 kHz to 20 kHz starting at record, fitted together over a quadratic tail from 0.2 ms to 1.2 ms into record; gain of the 1 kHz tone |
-| bandwidth | f3db_hz, gain_peak_db | the same deck, -3 dB point above the passband peak |
+| channel | gain_db, c_eq_ff, f3db_hz, gain_peak_db, out_dc, sum_p_dc, sum_n_dc | ten tones of 0.1 mV from 1 kHz to 20 kHz starting at record, fitted together over a quadratic tail from 0.2 ms to 1.2 ms into record; gain of the 1 kHz tone, -3 dB point above the passband peak |
 | noise | noise_uvrms, noise_held_uvrms, noise_cg_uvrms, nef, held_offset_mv | .noise with the clock held at a DC solution, contributions ahead of the output modulator folded, plus 8 kT f_clk Cg referred to the input |
-| ripple | ripple_uvpp, drift_mv_per_ms, out_dc_mv | zero input, 0.2 ms window from 50 us into record: output less its one-period running mean over 200, drift between the first and last period means, output less vref at the end |
-| thd | thd_db | 3 mVpp at 2 kHz from the start of record, harmonics fitted together over a quadratic tail, 1 ms window |
+| ripple | ripple_uvpp, drift_mv_per_ms, out_dc_mv, out_start_mv, power_uw | zero input, phase 1 held with settle high for 20 periods, then the start sequence (record from 1.3 ms); 0.2 ms window from 50 us into record: output less its one-period running mean over 200, drift between the first and last period means, out - vref over the periods that end 0.25 ms (out_dc) and 0.1 ms (out_start) into record, average supply power; reltol 1e-3 |
+| servo | acquire_overshoot_pct, handoff_overshoot_pct, drift_mv_per_ms and the ripple deck's figures | the ripple deck with nominal devices at reltol 1e-4; overshoot of the servo in its two running modes, drift over the ripple window |
+| thd | thd_db, midline_shift_mv, midline_tau_ms, window_from_ms | 3 mVpp at 2 kHz from the start of record to 7 ms; the tone's period means fitted as one exponential, the window opens on the first tone period at which the fit lies within 5 mV of its final level, harmonics fitted together over a quadratic tail over 1 ms |
 | loop | pm_deg, ugf_hz | Middlebrook loop gain at the core output, clock held, at a DC solution |
-| power | power_uw | average supply power in record |
 | servopower | servo_uw | the servo alone on its own supply with the bias and clock generator, out held 2 mV above vref, average power in each of its three modes; the largest |
 | startup | start_us, iref_ua | supply ramps of 10 us and 1 ms, reference current of the bias |
-| chopstart | out_start_mv | chopping restarted after a held phase through the whole sequence, output less vref 100 us into record |
-| step | f_hp_hz, acquire_overshoot_pct, handoff_overshoot_pct | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step; overshoot of the servo in its two running modes |
+| step | f_hp_hz, tau_ms, step_mv | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step; at tt in CI, at ss and ff by `make step` |
+| settled | out - vref every 0.25 ms into record | the ripple deck carried to 5 ms, for two mismatch samples at tt by `make settled` |
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 
