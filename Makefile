@@ -30,6 +30,7 @@ check: netlists
 	tclsh tests/all.tcl
 
 signoff: netlists layout
+	signoff run -j $$(nproc) signoff/step.toml
 	signoff run -j $$(nproc) signoff/core.toml
 	signoff run -j $$(nproc) signoff/held.toml
 	signoff run -j $$(nproc) signoff/macuvo.toml
@@ -52,7 +53,7 @@ gmin: netlists
 
 # the step bench at the corners that CI leaves out
 step: netlists layout
-	signoff sim signoff/macuvo.toml step --corner ss,ff -j 2 --out build/step
+	signoff sim signoff/step.toml step --corner ss,ff -j 2 --out build/step
 
 # two mismatch samples of the ripple deck at tt carried to 5 ms
 settled: netlists layout

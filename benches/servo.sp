@@ -2,6 +2,9 @@ Macuvo servo through the start sequence after a restart, output level in record,
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/macuvo.spice
 .include fixture.spice
+* KLU, ngspice's other sparse solver, makes this deck about 1.2 times faster and leaves
+* its figures; the comparison is in the design notes
+.option klu
 .param vdd=1.8
 
 * the ripple deck's start at the configuration's reltol of 1e-4, which the servo's

@@ -2,10 +2,13 @@ Macuvo high-pass corner from a 0.5 mV input step in record
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/macuvo.spice
 .include fixture.spice
+* KLU, ngspice's other sparse solver, and the clock's tanh edges make this deck faster
+* and move its corner by 1.2 Hz; the comparison is in the design notes
+.option klu
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive
+xdrive vdd vref clk settle release acquire drive_tanh
 vsrc src 0 pwl(0 0.9 1250u 0.9 1250.01u 0.9005)
 xelectrode src inp vref inn electrode
 xdut vdd 0 inp inn vref clk settle release acquire out macuvo

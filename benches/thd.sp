@@ -5,10 +5,13 @@ Macuvo distortion for 3 mVpp at 2 kHz from the start of record
 
 * 1e-3 moves the distortion by 0.32 dB against 1e-4, under a tenth of its margin
 .option reltol=1e-3
+* KLU, ngspice's other sparse solver, and the clock's tanh edges make this deck two to
+* three times faster and leave its figures; the comparison is in the design notes
+.option klu
 .param vdd=1.7
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive
+xdrive vdd vref clk settle release acquire drive_tanh
 vsrc src 0 dc 0.9 sin(0.9 1.5m 2k 1200u)
 xelectrode src inp vref inn electrode
 xdut vdd 0 inp inn vref clk settle release acquire out macuvo

@@ -299,7 +299,7 @@ The ripple deck runs at reltol 1e-3. The comparison that allows it is the nomina
      - 2.67 mV/ms
      - 0.035 mV/ms (a tenth of the limit)
 
-Every figure but the drift moves by well under a tenth of its margin. The drift moves by 76 times a tenth of its limit, so the 1e-3 deck cannot resolve it. The same deck at 1e-3 with ngspice's own sparse solver in place of KLU gave 5.45 mV/ms, so at 1e-3 even the order of the arithmetic moves the drift by 0.6 mV/ms. The drift row therefore reads the servo deck at 1e-4, with nominal devices at tt, ss and ff, and its mismatch spread is no longer read in CI (open item drift_spread). The ripple deck still prints each sample's drift, which says only that it is millivolts per millisecond.
+Every figure but the drift moves by well under a tenth of its margin. The drift moves by 76 times a tenth of its limit, so the 1e-3 deck cannot resolve it. The same deck at 1e-3 with ngspice's own sparse solver in place of KLU gave 5.45 mV/ms, so at 1e-3 even the order of the arithmetic moves the drift by 0.6 mV/ms. The drift row therefore reads the servo deck at 1e-4, with nominal devices at tt, ss and ff, and its mismatch spread is no longer read in CI (open item drift_spread). The ripple deck still prints each sample's drift, but at 1e-3 that figure gives only its order of magnitude.
 
 The THD deck also runs at 1e-3 (see THD once the mid-line has settled). The servo's supply bench ran at 1e-3 as well, with no comparison recorded. At ff, where its row has the least margin, it gave 0.9940 uW at 1e-3 and 0.9962 uW at 1e-4 (``signoff sim``, schematic of the servo, bias and clock generator). The move of 2.2 nW is more than a tenth of the 3.8 nW margin, so that bench now runs at 1e-4, which doubles its run time to about 7 CPU-minutes.
 
@@ -308,9 +308,58 @@ Simulator settings tried for speed
 
 Three settings of ngspice were tried on the first 0.15 ms of the nominal ripple deck at tt and then on whole decks (hand runs of the signoff run folders with the same start-up file, extracted core):
 
-- KLU in place of the default sparse solver ran the short deck 1.45 times faster, but the whole ripple deck took 1369 s against 1391 s, because device evaluation is 80 % of the run time (76 s of 95 s in ngspice's own count). It moved out_dc by 0.09 mV. It is not used.
+- KLU in place of the default sparse solver ran the short deck 1.45 times faster, but the whole ripple deck took 1369 s against 1391 s, and it moved out_dc by 0.09 mV. The ripple deck does not use it. At reltol 1e-4 it ran the servo deck in 2331 s against about 2820 s, and moved its figures by less than a tenth of their margins (see Clock edges and the time step), so the servo deck uses it, and so do the decks with the clock's tanh edges.
 - Device bypass (``bypass=1``) ran 1.3 times faster and gave a supply power of 0.55 uW in place of 27.4 uW: the bias never started. It is not used.
 - The trapezoidal method in place of Gear ran the whole decks 1.3 to 1.6 times faster, but at 1e-4 it moved the hand-off overshoot from 13.7 % to 17.4 %, out_dc from -0.75 mV to -1.26 mV and the drift from 3.37 mV/ms to 2.79 mV/ms (servo deck at tt). The hand-off figure moved by ten times a tenth of its margin, so Gear stays.
+
+Clock edges and the time step
+-----------------------------
+
+The fixture's clock is a pulse source with 5 ns ramps. ngspice takes each of a ramp's four corners a period as a breakpoint, restarts its step there from a fraction of a picosecond at first order, and spends about 40 time points on each. On the first 0.1 ms of the ripple deck at tt, reltol 1e-3 (hand runs of a signoff run folder, nominal devices, extracted core, four runs sharing the cores), the pulse clock took 3567 time points and 61 s. A clock whose edges are a tanh of a sine, with the same mid-supply crossings and the same 4 ns from 10 % to 90 %, has no corners: 1465 time points and 44 s, and 33 s with KLU, where KLU alone on the pulse clock gave 50 s. A capacitor of 1 pF on the clock input or no source resistance left the pulse clock's count unchanged, and a step limit of 0.05 us to 0.2 us changed the run time by under 3 % (0.5 us and 1 us were slower). At reltol 1e-4 the gain was smaller (90 s against 76 s), because there the truncation error, more than the breakpoints, sets the step.
+
+Whole decks with the tanh clock and KLU against the pulse clock (``signoff sim`` at one corner, extracted core, five runs sharing the cores; the pulse-clock figures are those of the tolerance comparison above, the servo bench of this revision and the CI run of revision 38ba6a1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - Pulse clock
+     - tanh clock and KLU
+     - A tenth of the margin
+     - CPU time
+   * - tone deck, tt, 1e-4
+     - gain, bandwidth
+     - 46.055 dB, 12736 Hz
+     - 46.072 dB, 12707 Hz
+     - 0.094 dB, 524 Hz
+     - 39 min against 54 min with KLU alone
+   * - THD deck, ss, 1e-3
+     - THD, mid-line shift
+     - -44.57 dB, 132.0 mV (1e-4)
+     - -44.61 dB, 129.7 mV
+     - 0.46 dB
+     - 33 min against 86 min
+   * - step bench, tt, 1e-4
+     - high-pass corner
+     - 21.3 Hz (CI run of 38ba6a1)
+     - 22.47 Hz
+     - 2.1 Hz (of its distance to 0.5 Hz)
+     - 75 min against more than 82 min
+   * - ripple deck, tt, 1e-3
+     - out_dc, out_start, power
+     - -0.47 mV, -1.29 mV, 27.417 uW
+     - +1.54 mV, +0.04 mV, 27.348 uW
+     - 0.52 mV, 10 mV, 0.86 uW
+     - 8 min against 23 min
+   * - servo deck, tt, 1e-4
+     - hand-off overshoot, drift, out_dc
+     - 13.56 %, 3.14 mV/ms, -0.80 mV
+     - 23.34 %, 0.19 mV/ms, -1.72 mV
+     - 0.36 %, 0.28 mV/ms, 0.52 mV
+     - 24 min against 47 min
+
+The tone, THD and step decks keep their figures within a tenth of their margins and use the tanh clock and KLU (``drive_tanh`` in the fixture). The servo's figures do not: the hand-off overshoot moved by 27 times a tenth of its margin and the drift fell to a value that would meet its row. To tell the edge's shape from the simulator, the servo deck ran with pulse clocks of 3 ns and 8 ns ramps (reltol 1e-4, KLU): 14.26 % and 12.66 % hand-off overshoot, 3.23 mV/ms and 3.26 mV/ms of drift, -1.00 mV and -0.67 mV of out_dc. A real change of the edge therefore moves these figures by about a tenth of what the tanh clock did, and the tanh clock's figures are taken as the simulator's error: without the restarts at the corners the steps through each edge grow, and the servo's residual, which the release loop gain of about 180 carries to the output, is lost in them. The ripple deck's out_dc shows the same at 1e-3 (+1.54 mV against -1.72 mV at 1e-4 on the same clock, where the pulse clock gave -0.47 mV against -0.80 mV). The ripple, servo and settled decks keep the pulse clock (``drive``), and the servo deck adds KLU (13.67 %, 3.37 mV/ms and -0.75 mV against 13.56 %, 3.14 mV/ms and -0.80 mV with the sparse solver). The same servo deck at reltol 1e-5 with each clock was started to test this reading; see Run time on the present machine for how far it got.
 
 THD once the mid-line has settled
 ---------------------------------
@@ -364,7 +413,7 @@ Sample 1 leaves the 20 mV band about 0.57 ms into record and sample 2 about 1.6 
 Run time on the present machine
 -------------------------------
 
-The machine of this revision's work has 8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz, and its runs take two to three times as long as those of the CI run of revision 38ba6a1. CPU times of single runs of this revision with seven to ten runs sharing the cores (``signoff sim``, extracted core, read from the runs' own time counts):
+The machine of this revision's work has 8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz, and its runs take two to three times as long as those of the CI run of revision 38ba6a1. CPU times of single runs of this revision with seven to ten runs sharing the cores (``signoff sim``, extracted core, read from the runs' own time counts; the servo and tone decks ran with KLU):
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +464,7 @@ One run alone on the machine took 99 s where the same run took 128 s beside six 
 Order of the sign-off runs
 --------------------------
 
-signoff starts the runs in the order of the rows, and it merges the locked limits ahead of every other file, so the project orders only its own rows. The locked rows come first: the tone deck at three corners, the noise bench, the 32 ripple samples, then the THD run at ss, then the loop, power and start-up runs. The project's rows follow, longest first: the step run at tt, the three servo runs, then the short ones. The THD and step runs, the longest single runs, therefore start only after every ripple sample has started.
+signoff starts the runs in the order of the rows, and it merges the locked limits ahead of every other file, so the project orders only its own rows. The locked rows come first: the tone deck at three corners, the noise bench, the 32 ripple samples, then the THD run at ss, then the loop, power and start-up runs. The project's rows follow, longest first: the three servo runs, then the short ones. The THD run therefore starts only after every ripple sample has started. In the CI run of revision 38ba6a1 the step runs started last and formed the tail, and in the channel's configuration they would still start after every ripple sample. The high-pass row is therefore a configuration of its own, signoff/step.toml, with the same benches and extraction, and .ci/run starts it beside the channel's configuration on a core of its own, as it does core and held, and gives the channel's configuration the other cores. Every ten minutes .ci/run prints how many runs of each configuration have started and how many are running, so that a run cut off by CI's time limit still shows how far it got.
 
 Attempts at missed limits
 -------------------------

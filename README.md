@@ -77,7 +77,7 @@ The core measures 101.8 um by 222.5 um (22649 um2). The input pair is a common c
 | acquire | input | runs the servo while high: fast while release is also high, slower against the record plant while release is low; low holds the trim |
 | out | output | filter output, drives 0.5 pF |
 
-After power-up and after every restart of chopping, the controls run a start sequence on the clock: settle for 32 periods, release alone for 48, release with acquire for 80, acquire alone for 80, then record 1.2 ms after the clock starts. Every transient bench follows it, each control through 1 kOhm with 5 ns edges like the clock. The ripple, servo and settled benches first hold phase 1 with settle high for 20 periods, as the clock control will hold the channel in reset, so their record starts at 1.3 ms. Benches that hold the clock (loop gain, noise) hold it high with every control low.
+After power-up and after every restart of chopping, the controls run a start sequence on the clock: settle for 32 periods, release alone for 48, release with acquire for 80, acquire alone for 80, then record 1.2 ms after the clock starts. Every transient bench follows it, each control through 1 kOhm with 5 ns edges, and the clock through 1 kOhm with edges shaped as a hyperbolic tangent, 4 ns from 10 % to 90 %, which give ngspice no corner to restart its step at. The ripple, servo and settled benches first hold phase 1 with settle high for 20 periods, as the clock control will hold the channel in reset, so their record starts at 1.3 ms. Benches that hold the clock (loop gain, noise) hold it high with every control low.
 
 ## Set-up
 
@@ -88,7 +88,7 @@ make          # netlists from the schematics, the core's layout and extraction, 
 make check    # tests of the measurement scripts
 ```
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the three configurations (core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench at ss and ff), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` and `make settled` on this revision are in `doc/design_notes.rst`. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the four configurations (step, core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench at ss and ff), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` and `make settled` on this revision are in `doc/design_notes.rst`. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -100,7 +100,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | benches/ | ngspice testbenches, the electrode and control fixture, the channel's bench list and the held benches' list, which both channel configurations include |
 | scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot) |
 | tests/ | tcltest tests of the measurement code, its inputs in tests/cases/, the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (core, held and macuvo), the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (core, held, macuvo and step), the locked limits and the list of open items |
 | sweeps/ | the configurations of the crossings and of the THD run with 3 sigma offsets, outside CI |
 | doc/ | design review findings, design notes and the layout picture |
 
@@ -117,7 +117,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | loop | pm_deg, ugf_hz | Middlebrook loop gain at the core output, clock held, at a DC solution |
 | servopower | servo_uw | the servo alone on its own supply with the bias and clock generator, out held 2 mV above vref, average power in each of its three modes; the largest |
 | startup | start_us, iref_ua | supply ramps of 10 us and 1 ms, reference current of the bias |
-| step | f_hp_hz, tau_ms, step_mv | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step; at tt in CI, at ss and ff by `make step` |
+| step | f_hp_hz, tau_ms, step_mv | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step; at tt in CI in its own configuration, signoff/step.toml, at ss and ff by `make step` |
 | settled | out - vref every 0.25 ms into record | the ripple deck carried to 5 ms, for two mismatch samples at tt by `make settled` |
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
