@@ -359,7 +359,7 @@ Whole decks with the tanh clock and KLU against the pulse clock (``signoff sim``
      - 0.36 %, 0.28 mV/ms, 0.52 mV
      - 24 min against 47 min
 
-The tone, THD and step decks keep their figures within a tenth of their margins and use the tanh clock and KLU (``drive_tanh`` in the fixture). The servo's figures do not: the hand-off overshoot moved by 27 times a tenth of its margin and the drift fell to a value that would meet its row. To tell the edge's shape from the simulator, the servo deck ran with pulse clocks of 3 ns and 8 ns ramps (reltol 1e-4, KLU): 14.26 % and 12.66 % hand-off overshoot, 3.23 mV/ms and 3.26 mV/ms of drift, -1.00 mV and -0.67 mV of out_dc. A real change of the edge therefore moves these figures by about a tenth of what the tanh clock did, and the tanh clock's figures are taken as the simulator's error: without the restarts at the corners the steps through each edge grow, and the servo's residual, which the release loop gain of about 180 carries to the output, is lost in them. The ripple deck's out_dc shows the same at 1e-3 (+1.54 mV against -1.72 mV at 1e-4 on the same clock, where the pulse clock gave -0.47 mV against -0.80 mV). The ripple, servo and settled decks keep the pulse clock (``drive``), and the servo deck adds KLU (13.67 %, 3.37 mV/ms and -0.75 mV against 13.56 %, 3.14 mV/ms and -0.80 mV with the sparse solver). The same servo deck at reltol 1e-5 with each clock was started to test this reading; see Run time on the present machine for how far it got.
+The tone, THD and step decks keep their figures within a tenth of their margins and use the tanh clock and KLU (``drive_tanh`` in the fixture). The servo's figures do not: the hand-off overshoot moved by 27 times a tenth of its margin and the drift fell to a value that would meet its row. To tell the edge's shape from the simulator, the servo deck ran with pulse clocks of 3 ns and 8 ns ramps (reltol 1e-4, KLU): 14.26 % and 12.66 % hand-off overshoot, 3.23 mV/ms and 3.26 mV/ms of drift, -1.00 mV and -0.67 mV of out_dc. A real change of the edge therefore moves these figures by about a tenth of what the tanh clock did, and the tanh clock's figures are taken as the simulator's error: without the restarts at the corners the steps through each edge grow, and the servo's residual, which the release loop gain of about 180 carries to the output, is lost in them. The ripple deck's out_dc shows the same at 1e-3 (+1.54 mV against -1.72 mV at 1e-4 on the same clock, where the pulse clock gave -0.47 mV against -0.80 mV). The ripple, servo and settled decks keep the pulse clock (``drive``), and the servo deck adds KLU (13.67 %, 3.37 mV/ms and -0.75 mV against 13.56 %, 3.14 mV/ms and -0.80 mV with the sparse solver). The same servo deck at reltol 1e-5 with KLU tested this reading (``signoff sim``, tt, extracted core). With the pulse clock it gave 15.24 % hand-off overshoot, 2.25 mV/ms of drift and -1.01 mV of out_dc (62 CPU-minutes), and with the tanh clock 13.25 %, 2.10 mV/ms and -0.47 mV (70 CPU-minutes). At 1e-5 the two clocks agree, so the tanh clock's figures at 1e-4 were the simulator's error. The pulse clock at 1e-4 lies 1.6 % of hand-off overshoot, 1.1 mV/ms of drift and 0.26 mV of out_dc from its own figures at 1e-5, so even at 1e-4 the servo deck resolves the hand-off overshoot only to about 2 %, more than a tenth of its margin (0.36 %). The row misses at either tolerance (13 % to 15 % at tt against 10 %), and so does the drift (2.1 mV/ms to 3.4 mV/ms against 0.35 mV/ms); the servo deck stays at 1e-4, the configuration's tolerance, and the open items give this resolution.
 
 THD once the mid-line has settled
 ---------------------------------
@@ -459,7 +459,9 @@ The machine of this revision's work has 8 virtual cores of an AMD EPYC of the fi
      - over 82 min, cut off by its 90-minute limit
      - 45 min
 
-One run alone on the machine took 99 s where the same run took 128 s beside six others, so the cores share less than their count. At these rates the locked rows alone (three tone runs, 33 ripple runs, the THD run and the short held and start-up runs) need about 1100 CPU-minutes, 140 minutes on 8 cores even with no idle core, and the whole sign-off about 1300 CPU-minutes. CI has 120 minutes, so the whole run cannot end in time on this machine, and it was not made. Each bench was run at one corner, and the servo bench at every corner, with the figures given in these notes.
+One run alone on the machine took 99 s where the same run took 128 s beside six others, so the cores share less than their count. At these rates the locked rows alone of revision 8975790 (three tone runs, 33 ripple runs, the THD run and the short held and start-up runs) needed about 1100 CPU-minutes and the whole sign-off about 1300, 160 minutes on 8 cores even with no idle core. CI runs on the machine of the session that submits, and the CI run of revision 8975790 did not end within its 120 minutes.
+
+The tanh clock and KLU (see Clock edges and the time step) bring the tone deck to 39 CPU-minutes, the THD deck to 33 and the step bench to 75, and KLU the servo deck to 39. The 33 ripple runs keep the pulse clock at 23 CPU-minutes each, about 760 of the remaining 1240 CPU-minutes, so the whole run still needs about 155 minutes on 8 cores. No deck of the plan can be left out: every row keeps its corners and samples. The whole .ci/run of revision 186b386 on a clean clone, started with no other run on the machine but two servo runs at 1e-5 for its first 40 minutes, had run 160 minutes of sign-off without ending when these notes were written, with the three servo runs and the THD run still going, so it exceeds CI's 120 minutes by more than 40. The README's table under Run time gives the wall time of each bench's runs from its run folders.
 
 Order of the sign-off runs
 --------------------------

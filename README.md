@@ -12,44 +12,53 @@ Macuvo is one recording channel of a multi-channel neural-probe readout chip in 
 
 Under the diagram, the core is the input modulator, the cascoded pair with the folded cascode and its trim nodes, and the output modulator. It is drawn in Magic. The frontend capacitors and pseudo-resistors, the bias, the clock-phase driver, the servo and the ripple filter are schematics and are not drawn yet.
 
-Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (21.3 Hz at tt, 30.3 Hz at ss and 36.4 Hz at ff on the extracted core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
+Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (22.5 Hz at tt in the CI run of revision 186b386, and 30.3 Hz at ss and 36.0 Hz at ff by `make step` on revision 8975790, on the extracted core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
 
 ## Results
 
-Figures from ngspice, from the CI run on a clean clone of revision 38ba6a1 on 8 cores (108 minutes), which ran `signoff run` whole on the three configurations in signoff/. Its last lines were SIGNOFF PASS for core and for held, and SIGNOFF OPEN for macuvo, whose unmet rows stand in `signoff/pending`. The Netlist column says which core each figure ran on:
+Figures from ngspice on the extracted core. Most come from the whole CI run of revision 186b386 on a clean clone, on the 8-core machine of this revision's work, where CI also runs. That run could not end inside CI's 120 minutes (see Run time below); the rows whose runs had not ended when this README was written give their figures from single runs of the same revision or of an earlier one, and the Run column names the source of each:
 
-- extracted: signoff's own extraction of the drawn core (capacitance only), with every other block from its schematic (signoff/macuvo.toml)
+- CI: the whole CI run of revision 186b386, from its run folders
+- sim: ``signoff sim`` of one bench of revision 186b386 at the corners given
+- sim 8975790: ``signoff sim`` of revision 8975790, whose decks for that row differ from this revision's only by the solver (the servo deck now uses KLU, which moved its figures by under a tenth of their margins at tt)
+- CI 38ba6a1: the CI run of revision 38ba6a1 (108 minutes on a faster machine), whose bench for that row has not changed since
+
+The Netlist column says which core each figure ran on:
+
+- extracted: signoff's own extraction of the drawn core (capacitance only), with every other block from its schematic (signoff/macuvo.toml and signoff/step.toml)
 - spread: Magic's extraction of the same layout with each node's junction area spread over its terminals (signoff/held.toml, see below)
 - schematic: a bench that holds no core (the release element and the servo alone)
 
 Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and ff at 1.9 V and 70 C with res and cap low. A blank cell is a corner that the row does not name. Rows with samples give |mean| + 3 sigma over 16 mismatch samples with fixed seeds. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance, and it excludes the electrode's own noise.
 
-| Row | Limit | tt | ss | ff | Netlist | Status |
-|---|---|---|---|---|---|---|
-| Gain at 1 kHz, clock running (also function_tt) | 46 +/- 1 dB | 46.04 dB | 45.72 dB | 46.31 dB | extracted | met |
-| -3 dB bandwidth, against the passband peak | at least 7.5 kHz | 12.8 kHz | 10.8 kHz | 15.1 kHz | extracted | met |
-| Ripple and clock spikes, input-referred | at most 20 uVpp | 33.3 uVpp | 20.4 uVpp | | extracted | unmet |
-| THD, 3 mVpp at 2 kHz | at most -40 dB | | -38.95 dB | | extracted | unmet |
-| Supply power | at most 36 uW | 27.4 uW | | | extracted | met |
-| Bias start-up, worst of two ramps | at most 100 us | 4.6 us | 6.0 us | 3.2 us | extracted | met |
-| Output DC in record (project row) | within 20 mV | 14.8 mV | 11.7 mV | | extracted | met |
-| Output drift in record (project row) | at most 0.35 mV/ms | 59 mV/ms | 42 mV/ms | | extracted | unmet |
-| Output after a restart of chopping (project row) | within 110 mV | 7.8 mV | | | extracted | met |
-| High-pass corner, step in record (project row) | at most 0.5 Hz | 21.3 Hz | 30.3 Hz | 36.4 Hz | extracted | unmet, out of reach at this placement |
-| Servo overshoot, fast acquire (project row) | at most 10 % | 3.9 % | 4.1 % | 6.9 % | extracted | met |
-| Servo overshoot, acquire alone (project row) | at most 10 % | 15.4 % | 11.9 % | 17.6 % | extracted | unmet |
-| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | no DC solution | 1469 uVrms, 668 mV off vref | extracted | unmet (tool, see below) |
-| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1603 uVrms | 1535 uVrms | 1701 uVrms | spread | unmet, out of reach at this placement |
-| of which held-clock estimate | | 2.94 uVrms | 2.97 uVrms | 3.10 uVrms | spread | |
-| Noise efficiency factor (stretch) | at most 3.5 | 2387 | 2339 | 2415 | spread | unmet, gates nothing |
-| Loop phase margin, clock held, at a DC solution | at least 60 deg | no DC solution | 105.8 deg | no crossing, 668 mV off vref | extracted | open (tool) |
-| Loop phase margin, clock held, at a DC solution | at least 60 deg | 105.3 deg | 105.8 deg | 104.5 deg | spread | met |
-| Held operating point off vref, a DC solution (project row) | at most 50 mV | no DC solution | no DC solution | 668 mV | extracted | open (tool) |
-| Held operating point off vref, a DC solution (project row) | at most 50 mV | 0.41 mV | 0.90 mV | 4.78 mV | spread | met |
-| R_sc of the core, clock running (core configuration) | 4.3 to 5.4 MOhm | 4.32 MOhm | 4.35 MOhm | 4.33 MOhm | extracted | met |
-| Release element current (project row) | at most 1 pA | 0.44 pA | 0.34 pA | 0.08 pA | schematic | met |
-| Servo supply power (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.99 uW | schematic | met |
-| Model against transistors, clock control logic and its flow | | | | | | not built |
+| Row | Limit | tt | ss | ff | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 1 kHz, clock running (also function_tt) | 46 +/- 1 dB | 46.07 dB | 45.71 dB | 46.30 dB | extracted | CI | met |
+| -3 dB bandwidth, against the passband peak | at least 7.5 kHz | 12.7 kHz | 10.8 kHz | 15.1 kHz | extracted | CI | met |
+| Ripple and clock spikes, input-referred | at most 20 uVpp | 33.3 uVpp | 20.4 uVpp | | extracted | CI | unmet |
+| THD, 3 mVpp at 2 kHz, 1 ms once the mid-line has settled | at most -40 dB | | -44.61 dB | | extracted | sim | met |
+| Supply power | at most 36 uW | 27.4 uW | | | extracted | sim 8975790 | met |
+| Bias start-up, worst of two ramps | at most 100 us | 4.6 us | 6.0 us | 3.2 us | extracted | CI 38ba6a1 | met |
+| Output DC 0.25 ms into record (project row) | within 20 mV | 15.6 mV | 10.2 mV | | extracted | CI | met |
+| Output drift in record, nominal devices (project row) | at most 0.35 mV/ms | 3.14 mV/ms | 7.97 mV/ms | -0.50 mV/ms | extracted | sim 8975790 | unmet |
+| Output 0.1 ms into record after a restart of chopping (project row) | within 110 mV | 7.5 mV | | | extracted | CI | met |
+| High-pass corner, step in record (project row, signoff/step.toml) | at most 0.5 Hz | 22.47 Hz | 30.27 Hz | 36.00 Hz | extracted | CI at tt; ss and ff by make step on revision 8975790 (pulse clock, sparse solver) | unmet, out of reach at this placement |
+| Servo overshoot, fast acquire, nominal devices (project row) | at most 10 % | 3.37 % | 3.44 % | 5.10 % | extracted | sim 8975790 | met |
+| Servo overshoot, acquire alone, nominal devices (project row) | at most 10 % | 13.56 % | 9.75 % | 20.74 % | extracted | sim 8975790 | unmet |
+| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | no DC solution | 1469 uVrms, 668 mV off vref | extracted | CI | unmet (tool, see below) |
+| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1603 uVrms | 1535 uVrms | 1701 uVrms | spread | CI | unmet, out of reach at this placement |
+| of which held-clock estimate | | 2.94 uVrms | 2.97 uVrms | 3.10 uVrms | spread | CI | |
+| Noise efficiency factor (stretch) | at most 3.5 | 2387 | 2339 | 2415 | spread | CI | unmet, gates nothing |
+| Loop phase margin, clock held, at a DC solution | at least 60 deg | no DC solution | 105.8 deg | no crossing, 668 mV off vref | extracted | CI 38ba6a1 | open (tool) |
+| Loop phase margin, clock held, at a DC solution | at least 60 deg | 105.3 deg | 105.8 deg | 104.5 deg | spread | CI | met |
+| Held operating point off vref, a DC solution (project row) | at most 50 mV | no DC solution | no DC solution | 668 mV | extracted | CI | open (tool) |
+| Held operating point off vref, a DC solution (project row) | at most 50 mV | 0.41 mV | 0.90 mV | 4.78 mV | spread | CI | met |
+| R_sc of the core, clock running (core configuration) | 4.3 to 5.4 MOhm | 4.32 MOhm | 4.35 MOhm | 4.33 MOhm | extracted | CI | met |
+| Release element current (project row) | at most 1 pA | 0.44 pA | 0.34 pA | 0.08 pA | schematic | CI 38ba6a1 | met |
+| Servo supply power, largest of three modes (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.996 uW | schematic | CI 38ba6a1 at tt and ss at reltol 1e-3; sim at ff at 1e-4 | met |
+| Model against transistors, clock control logic and its flow | | | | | | | not built |
+
+The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 129.7 mV with a time constant of 1.23 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt (design notes, Clock edges and the time step). Each row's status is that of its figures here; signoff's verdict on the configuration is given only by a whole run.
 
 The extraction that signoff makes of the core gives each shorted dummy switch the whole junction area of its node as well as the device that already carries it, so the summing nodes carry 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The extra leakage upsets the femtoampere balance at the summing nodes, and the two benches that hold the clock find no DC solution at tt and ss and a wrong one at ff. These rows stay open with reasons that start with "tool:". signoff/held.toml runs the same two benches on Magic's extraction of the same layout with each node's area spread over its terminals, and those are the figures the design is judged by. The benches with the clock running are not upset by the leakage and use the sign-off extraction.
 
@@ -109,17 +118,37 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | Bench | Figures | Method |
 |---|---|---|
 | core | rsc_mohm | the core alone with the clock running, 1 mV across the summing nodes in each sign for ten periods, R_sc from the charge carried |
-| channel | gain_db, c_eq_ff, f3db_hz, gain_peak_db, out_dc, sum_p_dc, sum_n_dc | ten tones of 0.1 mV from 1 kHz to 20 kHz starting at record, fitted together over a quadratic tail from 0.2 ms to 1.2 ms into record; gain of the 1 kHz tone, -3 dB point above the passband peak |
+| channel | gain_db, c_eq_ff, f3db_hz, gain_peak_db, out_dc, sum_p_dc, sum_n_dc | ten tones of 0.1 mV from 1 kHz to 20 kHz starting at record, fitted together over a quadratic tail from 0.2 ms to 1.2 ms into record; gain of the 1 kHz tone, -3 dB point above the passband peak; tanh clock edges and KLU |
 | noise | noise_uvrms, noise_held_uvrms, noise_cg_uvrms, nef, held_offset_mv | .noise with the clock held at a DC solution, contributions ahead of the output modulator folded, plus 8 kT f_clk Cg referred to the input |
 | ripple | ripple_uvpp, drift_mv_per_ms, out_dc_mv, out_start_mv, power_uw | zero input, phase 1 held with settle high for 20 periods, then the start sequence (record from 1.3 ms); 0.2 ms window from 50 us into record: output less its one-period running mean over 200, drift between the first and last period means, out - vref over the periods that end 0.25 ms (out_dc) and 0.1 ms (out_start) into record, average supply power; reltol 1e-3 |
-| servo | acquire_overshoot_pct, handoff_overshoot_pct, drift_mv_per_ms and the ripple deck's figures | the ripple deck with nominal devices at reltol 1e-4; overshoot of the servo in its two running modes, drift over the ripple window |
-| thd | thd_db, midline_shift_mv, midline_tau_ms, window_from_ms | 3 mVpp at 2 kHz from the start of record to 7 ms; the tone's period means fitted as one exponential, the window opens on the first tone period at which the fit lies within 5 mV of its final level, harmonics fitted together over a quadratic tail over 1 ms |
+| servo | acquire_overshoot_pct, handoff_overshoot_pct, drift_mv_per_ms and the ripple deck's figures | the ripple deck with nominal devices at reltol 1e-4 with KLU; overshoot of the servo in its two running modes, drift over the ripple window |
+| thd | thd_db, midline_shift_mv, midline_tau_ms, window_from_ms | 3 mVpp at 2 kHz from the start of record to 7 ms; the tone's period means fitted as one exponential, the window opens on the first tone period at which the fit lies within 5 mV of its final level, harmonics fitted together over a quadratic tail over 1 ms; reltol 1e-3, tanh clock edges and KLU |
 | loop | pm_deg, ugf_hz | Middlebrook loop gain at the core output, clock held, at a DC solution |
 | servopower | servo_uw | the servo alone on its own supply with the bias and clock generator, out held 2 mV above vref, average power in each of its three modes; the largest |
 | startup | start_us, iref_ua | supply ramps of 10 us and 1 ms, reference current of the bias |
-| step | f_hp_hz, tau_ms, step_mv | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step; at tt in CI in its own configuration, signoff/step.toml, at ss and ff by `make step` |
+| step | f_hp_hz, tau_ms, step_mv | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step, tanh clock edges and KLU; at tt in CI in its own configuration, signoff/step.toml, at ss and ff by `make step` |
 | settled | out - vref every 0.25 ms into record | the ripple deck carried to 5 ms, for two mismatch samples at tt by `make settled` |
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 
-Times of the CI run above (108 minutes on 8 cores), for one simulation each (ngspice, one thread, wall time read from its run folder while the other runs shared the cores): the step bench, which carries two channels to 1.86 ms, took 45 minutes at tt, 47 minutes at ss and 42 minutes at ff, and signoff starts it last, so it is the tail of the run; the tone deck 20 to 22 minutes at each corner, run once for the channel bench and once more for the bandwidth bench; THD 22 minutes; power 7 minutes; each of the 32 ripple samples and the 16 chop-start samples 6 to 8 minutes; the core bench, servopower, release, start-up, loop and noise under 2 minutes each. Every transient must pass the 1.2 ms start sequence before it measures, so the run exceeds the 30-minute aim of CI, which stays in the open items.
+## Run time
+
+CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on all cores but one, and step, core and held on one core each. On the machine of this revision's work (8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz), where CI also runs, every run takes two to three times as long as on the machine of the CI run of revision 38ba6a1. The whole .ci/run of revision 186b386 on a clean clone had run for 160 minutes of sign-off (about 161 minutes in all) without ending when this README was written, with the three servo runs and the THD run still going; core and held had ended with SIGNOFF PASS and step with SIGNOFF OPEN (its one row, high-pass, is open). Wall time of one run of each bench, read from that run's folders (ngspice, one thread, seven to ten runs sharing the cores):
+
+| Bench | Configuration | Runs | Simulated in each | Tolerance and clock | Wall time per run |
+|---|---|---|---|---|---|
+| channel (tone deck) | macuvo | 3 | 2.4 ms | 1e-4, tanh clock, KLU | 66 to 84 min |
+| ripple | macuvo | 33 | 1.56 ms | 1e-3, pulse clock | 20 to 30 min |
+| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 3 of 3 not ended when this was written (3 running) |
+| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 1 of 1 not ended when this was written (1 running) |
+| step | step | 1 | 2 channels, 1.86 ms | 1e-4, tanh clock, KLU | 114 min |
+| noise | macuvo | 3 | .op, .ac and .noise | 1e-4, clock held | under 4 min |
+| noise | held | 3 | .op, .ac and .noise | 1e-4, clock held | under 3 min |
+| loop | macuvo | 3 | .ac | 1e-4, clock held | under 1 min |
+| loop | held | 3 | .ac | 1e-4, clock held | under 3 min |
+| startup | macuvo | 3 | two ramps, 1.25 ms | 1e-4 | 2 min |
+| release | macuvo | 3 | 21.25 us | 1e-4 with tighter absolute tolerances | 2 min |
+| servopower | macuvo | 3 | 1.3 ms | 1e-4 | 4 to 5 min |
+| core | core | 3 | 161 us | 1e-4 | 7 to 13 min |
+
+The 33 ripple runs are about 60 % of the CPU time. They share one deck for four rows, and they keep the clock's pulse edges, because the tanh edges, which make the tone and THD decks two to three times faster, moved the servo's figures (design notes, Clock edges and the time step). The run exceeds both CI's 120 minutes and the 30-minute aim of the specification on this machine, and the ci_time item of the open items carries the figures.
