@@ -461,7 +461,7 @@ The machine of this revision's work has 8 virtual cores of an AMD EPYC of the fi
 
 One run alone on the machine took 99 s where the same run took 128 s beside six others, so the cores share less than their count. At these rates the locked rows alone of revision 8975790 (three tone runs, 33 ripple runs, the THD run and the short held and start-up runs) needed about 1100 CPU-minutes and the whole sign-off about 1300, 160 minutes on 8 cores even with no idle core. CI runs on the machine of the session that submits, and the CI run of revision 8975790 did not end within its 120 minutes.
 
-The tanh clock and KLU (see Clock edges and the time step) bring the tone deck to 39 CPU-minutes, the THD deck to 33 and the step bench to 75, and KLU the servo deck to 39. The 33 ripple runs keep the pulse clock at 23 CPU-minutes each, about 760 of the remaining 1240 CPU-minutes, so the whole run still needs about 155 minutes on 8 cores. No deck of the plan can be left out: every row keeps its corners and samples. The whole .ci/run of revision 186b386 on a clean clone, started with no other run on the machine but two servo runs at 1e-5 for its first 40 minutes, had run 160 minutes of sign-off without ending when these notes were written, with the three servo runs and the THD run still going, so it exceeds CI's 120 minutes by more than 40. The README's table under Run time gives the wall time of each bench's runs from its run folders.
+The tanh clock and KLU (see Clock edges and the time step) bring the tone deck to 39 CPU-minutes, the THD deck to 33 and the step bench to 75, and KLU the servo deck to 39. The 33 ripple runs keep the pulse clock at 23 CPU-minutes each, about 760 of the remaining 1240 CPU-minutes, so the whole run still needs about 155 minutes on 8 cores. No deck of the plan can be left out: every row keeps its corners and samples. The whole .ci/run of revision 186b386 on a clean clone, started with no other run on the machine but two servo runs at 1e-5 for its first 40 minutes, took 177 minutes and exited 0 (core and held SIGNOFF PASS, macuvo and step SIGNOFF OPEN), 57 minutes over CI's 120. The README's table under Run time gives the wall time of each bench's runs from its run folders.
 
 Order of the sign-off runs
 --------------------------

@@ -16,12 +16,9 @@ Every row of the channel is judged with the core's extraction in place of its sc
 
 ## Results
 
-Figures from ngspice on the extracted core. Most come from the whole CI run of revision 186b386 on a clean clone, on the 8-core machine of this revision's work, where CI also runs. That run could not end inside CI's 120 minutes (see Run time below); the rows whose runs had not ended when this README was written give their figures from single runs of the same revision or of an earlier one, and the Run column names the source of each:
+Figures from ngspice on the extracted core. They come from the whole CI run of revision 186b386 on a clean clone, on the 8-core machine of this revision's work, where CI also runs. That run ended with exit code 0 (SIGNOFF PASS for core and held, SIGNOFF OPEN for macuvo and step, every failed item on the open list), but it took 177 minutes, over CI's 120 (see Run time below). The Run column names the source of each row:
 
-- CI: the whole CI run of revision 186b386, from its run folders
-- sim: ``signoff sim`` of one bench of revision 186b386 at the corners given
-- sim 8975790: ``signoff sim`` of revision 8975790, whose decks for that row differ from this revision's only by the solver (the servo deck now uses KLU, which moved its figures by under a tenth of their margins at tt)
-- CI 38ba6a1: the CI run of revision 38ba6a1 (108 minutes on a faster machine), whose bench for that row has not changed since
+- CI: the whole CI run of revision 186b386, from its run folders; for the high-pass row at ss and ff, `make step` on revision 8975790
 
 The Netlist column says which core each figure ran on:
 
@@ -36,29 +33,29 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 | Gain at 1 kHz, clock running (also function_tt) | 46 +/- 1 dB | 46.07 dB | 45.71 dB | 46.30 dB | extracted | CI | met |
 | -3 dB bandwidth, against the passband peak | at least 7.5 kHz | 12.7 kHz | 10.8 kHz | 15.1 kHz | extracted | CI | met |
 | Ripple and clock spikes, input-referred | at most 20 uVpp | 33.3 uVpp | 20.4 uVpp | | extracted | CI | unmet |
-| THD, 3 mVpp at 2 kHz, 1 ms once the mid-line has settled | at most -40 dB | | -44.61 dB | | extracted | sim | met |
-| Supply power | at most 36 uW | 27.4 uW | | | extracted | sim 8975790 | met |
-| Bias start-up, worst of two ramps | at most 100 us | 4.6 us | 6.0 us | 3.2 us | extracted | CI 38ba6a1 | met |
+| THD, 3 mVpp at 2 kHz, 1 ms once the mid-line has settled | at most -40 dB | | -44.61 dB | | extracted | CI | met |
+| Supply power | at most 36 uW | 27.4 uW | | | extracted | CI | met |
+| Bias start-up, worst of two ramps | at most 100 us | 4.6 us | 6.0 us | 3.2 us | extracted | CI | met |
 | Output DC 0.25 ms into record (project row) | within 20 mV | 15.6 mV | 10.2 mV | | extracted | CI | met |
-| Output drift in record, nominal devices (project row) | at most 0.35 mV/ms | 3.14 mV/ms | 7.97 mV/ms | -0.50 mV/ms | extracted | sim 8975790 | unmet |
+| Output drift in record, nominal devices (project row) | at most 0.35 mV/ms | 3.37 mV/ms | 8.01 mV/ms | -0.51 mV/ms | extracted | CI | unmet |
 | Output 0.1 ms into record after a restart of chopping (project row) | within 110 mV | 7.5 mV | | | extracted | CI | met |
 | High-pass corner, step in record (project row, signoff/step.toml) | at most 0.5 Hz | 22.47 Hz | 30.27 Hz | 36.00 Hz | extracted | CI at tt; ss and ff by make step on revision 8975790 (pulse clock, sparse solver) | unmet, out of reach at this placement |
-| Servo overshoot, fast acquire, nominal devices (project row) | at most 10 % | 3.37 % | 3.44 % | 5.10 % | extracted | sim 8975790 | met |
-| Servo overshoot, acquire alone, nominal devices (project row) | at most 10 % | 13.56 % | 9.75 % | 20.74 % | extracted | sim 8975790 | unmet |
+| Servo overshoot, fast acquire, nominal devices (project row) | at most 10 % | 3.34 % | 3.44 % | 5.14 % | extracted | CI | met |
+| Servo overshoot, acquire alone, nominal devices (project row) | at most 10 % | 13.67 % | 9.77 % | 20.65 % | extracted | CI | unmet |
 | Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | no DC solution | 1469 uVrms, 668 mV off vref | extracted | CI | unmet (tool, see below) |
 | Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1603 uVrms | 1535 uVrms | 1701 uVrms | spread | CI | unmet, out of reach at this placement |
 | of which held-clock estimate | | 2.94 uVrms | 2.97 uVrms | 3.10 uVrms | spread | CI | |
 | Noise efficiency factor (stretch) | at most 3.5 | 2387 | 2339 | 2415 | spread | CI | unmet, gates nothing |
-| Loop phase margin, clock held, at a DC solution | at least 60 deg | no DC solution | 105.8 deg | no crossing, 668 mV off vref | extracted | CI 38ba6a1 | open (tool) |
+| Loop phase margin, clock held, at a DC solution | at least 60 deg | no DC solution | 105.8 deg | no crossing, 668 mV off vref | extracted | CI | open (tool) |
 | Loop phase margin, clock held, at a DC solution | at least 60 deg | 105.3 deg | 105.8 deg | 104.5 deg | spread | CI | met |
 | Held operating point off vref, a DC solution (project row) | at most 50 mV | no DC solution | no DC solution | 668 mV | extracted | CI | open (tool) |
 | Held operating point off vref, a DC solution (project row) | at most 50 mV | 0.41 mV | 0.90 mV | 4.78 mV | spread | CI | met |
 | R_sc of the core, clock running (core configuration) | 4.3 to 5.4 MOhm | 4.32 MOhm | 4.35 MOhm | 4.33 MOhm | extracted | CI | met |
-| Release element current (project row) | at most 1 pA | 0.44 pA | 0.34 pA | 0.08 pA | schematic | CI 38ba6a1 | met |
-| Servo supply power, largest of three modes (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.996 uW | schematic | CI 38ba6a1 at tt and ss at reltol 1e-3; sim at ff at 1e-4 | met |
+| Release element current (project row) | at most 1 pA | 0.44 pA | 0.34 pA | 0.08 pA | schematic | CI | met |
+| Servo supply power, largest of three modes (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.996 uW | schematic | CI | met |
 | Model against transistors, clock control logic and its flow | | | | | | | not built |
 
-The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 129.7 mV with a time constant of 1.23 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt (design notes, Clock edges and the time step). Each row's status is that of its figures here; signoff's verdict on the configuration is given only by a whole run.
+The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 129.7 mV with a time constant of 1.23 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt (design notes, Clock edges and the time step). The high-pass figures at ss and ff come from `make step` on revision 8975790 (pulse clock, sparse solver).
 
 The extraction that signoff makes of the core gives each shorted dummy switch the whole junction area of its node as well as the device that already carries it, so the summing nodes carry 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The extra leakage upsets the femtoampere balance at the summing nodes, and the two benches that hold the clock find no DC solution at tt and ss and a wrong one at ff. These rows stay open with reasons that start with "tool:". signoff/held.toml runs the same two benches on Magic's extraction of the same layout with each node's area spread over its terminals, and those are the figures the design is judged by. The benches with the clock running are not upset by the leakage and use the sign-off extraction.
 
@@ -133,14 +130,14 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 
 ## Run time
 
-CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on all cores but one, and step, core and held on one core each. On the machine of this revision's work (8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz), where CI also runs, every run takes two to three times as long as on the machine of the CI run of revision 38ba6a1. The whole .ci/run of revision 186b386 on a clean clone had run for 160 minutes of sign-off (about 161 minutes in all) without ending when this README was written, with the three servo runs and the THD run still going; core and held had ended with SIGNOFF PASS and step with SIGNOFF OPEN (its one row, high-pass, is open). Wall time of one run of each bench, read from that run's folders (ngspice, one thread, seven to ten runs sharing the cores):
+CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on all cores but one, and step, core and held on one core each. On the machine of this revision's work (8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz), where CI also runs, every run takes two to three times as long as on the machine of the CI run of revision 38ba6a1. The whole .ci/run of revision 186b386 on a clean clone took 177 minutes, all of it sign-off but under a minute of build and tests, and exited 0: core and held SIGNOFF PASS, macuvo and step SIGNOFF OPEN with every failed item on the open list. Wall time of one run of each bench, read from that run's folders (ngspice, one thread, seven to ten runs sharing the cores):
 
 | Bench | Configuration | Runs | Simulated in each | Tolerance and clock | Wall time per run |
 |---|---|---|---|---|---|
 | channel (tone deck) | macuvo | 3 | 2.4 ms | 1e-4, tanh clock, KLU | 66 to 84 min |
 | ripple | macuvo | 33 | 1.56 ms | 1e-3, pulse clock | 20 to 30 min |
-| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 3 of 3 not ended when this was written (3 running) |
-| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 1 of 1 not ended when this was written (1 running) |
+| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 27 to 31 min |
+| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 43 min |
 | step | step | 1 | 2 channels, 1.86 ms | 1e-4, tanh clock, KLU | 114 min |
 | noise | macuvo | 3 | .op, .ac and .noise | 1e-4, clock held | under 4 min |
 | noise | held | 3 | .op, .ac and .noise | 1e-4, clock held | under 3 min |
