@@ -78,3 +78,17 @@ thd3sigma: netlists
 	cp build/xschem/*.spice build/thd3sigma/netlists/
 	tclsh scripts/thd3sigma.tcl build/xschem/core.spice build/thd3sigma/netlists/core.spice
 	signoff sim sweeps/thd3sigma.toml thd --corner ss_plus,ss_minus -j 2 --out build/thd3sigma/runs
+
+# chopctl: the RTL compiled alone, and its two command benches by hand
+.PHONY: rtl logic flow
+
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/chopctl.vvp rtl/chopctl.sv
+
+logic:
+	signoff sim signoff/macuvo.toml logic --corner tt --out build/logic
+
+# the stock flow from scratch on two cores, about 1.5 minutes
+flow:
+	signoff sim signoff/macuvo.toml flow --corner tt --out build/flowsim

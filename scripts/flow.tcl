@@ -1,0 +1,54 @@
+source [file join [file dirname [info script]] report.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+measure::command "flow.tcl FOLDER" 1 1 {
+    lassign $argv folder
+    foreach name {FLOW_HOME PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder [file normalize $folder]
+    set config [file join $::root flow chopctl config.mk]
+    set results [file join $folder results sky130hd chopctl base]
+    set libraries [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+
+    # the stock flow from scratch, so that no result of an earlier run is timed
+    foreach part {results logs reports objects} {
+        file delete -force [file join $folder $part]
+    }
+    file mkdir $folder
+    set start [clock seconds]
+    if {[catch {exec env TMPDIR=/tmp NUM_CORES=2 make -f [file join $::env(FLOW_HOME) Makefile] \
+            DESIGN_CONFIG=$config WORK_HOME=$folder > [file join $folder flow.log] 2>@1}]} {
+        error "the flow failed, see [file join $folder flow.log]"
+    }
+    puts stderr "flow.tcl: the flow took [expr {[clock seconds] - $start}] s"
+
+    # each Liberty corner on its own, with the derate
+    set figures {}
+    set violations {}
+    foreach corner {slow fast} liberty {sky130_fd_sc_hd__ss_100C_1v60.lib sky130_fd_sc_hd__ff_n40C_1v95.lib} {
+        set log [file join $folder check_$corner.log]
+        set failed [catch {
+            exec env CHOPCTL_RESULTS=$results CHOPCTL_LIBERTY=[file join $libraries $liberty] \
+                CHOPCTL_DRC=[file join $folder drc_$corner.rpt] \
+                openroad -no_init -exit [file join $::root scripts flow_check.tcl] > $log 2>@1
+        }]
+        if {$failed} {
+            error "openroad failed at the $corner corner, see $log"
+        }
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        if {[catch {report::corner $text} corner_figures]} {
+            error "$log: $corner_figures"
+        }
+        lassign $corner_figures slack count
+        lappend figures slack_${corner}_ns $slack
+        lappend violations $count
+    }
+    lappend figures violations [measure::worst max $violations]
+    return $figures
+}
