@@ -6,6 +6,9 @@ Macuvo ripple, output level and supply power in record after a restart, zero inp
 * figures of microvolts of ripple, millivolts of output and microwatts; the comparison
 * with 1e-4 is in the design notes
 .option reltol=1e-3
+* KLU moves these figures by well under a tenth of their margins and, with a run on every
+* core, runs the deck about 1.2 times faster than ngspice's own solver (design notes)
+.option klu
 .param vdd=1.8
 
 * phase 1 held with settle high for 20 periods, as in reset, then the start sequence;
