@@ -306,11 +306,14 @@ The THD deck also runs at 1e-3 (see THD once the mid-line has settled). The serv
 Simulator settings tried for speed
 ----------------------------------
 
-Three settings of ngspice were tried on the first 0.15 ms of the nominal ripple deck at tt and then on whole decks (hand runs of the signoff run folders with the same start-up file, extracted core):
+Settings of ngspice were tried on the first 0.15 ms of the nominal ripple deck at tt and then on whole decks (hand runs of the signoff run folders with the same start-up file, extracted core):
 
-- KLU in place of the default sparse solver ran the short deck 1.45 times faster, but the whole ripple deck took 1369 s against 1391 s, and it moved out_dc by 0.09 mV. The ripple deck does not use it. At reltol 1e-4 it ran the servo deck in 2331 s against about 2820 s, and moved its figures by less than a tenth of their margins (see Clock edges and the time step), so the servo deck uses it, and so do the decks with the clock's tanh edges.
+- KLU in place of the default sparse solver ran the short deck 1.45 times faster, but the whole ripple deck took 1369 s against 1391 s, and it moved out_dc by 0.09 mV. Those runs had two threads each and other loads that differed between them. On one thread, with the two solvers side by side beside a whole CI run, the first 0.2 ms of the nominal ripple deck at tt took 64 s of transient analysis with KLU against 77 s (device loads 50 s against 59 s, factoring 5.7 s against 8.8 s), so the ripple deck now uses KLU. Its figures at 1e-3 with KLU are those of the tolerance comparison above. At reltol 1e-4 it ran the servo deck in 2331 s against about 2820 s, and moved its figures by less than a tenth of their margins (see Clock edges and the time step), so the servo deck uses it, and so do the decks with the clock's tanh edges.
 - Device bypass (``bypass=1``) ran 1.3 times faster and gave a supply power of 0.55 uW in place of 27.4 uW: the bias never started. It is not used.
 - The trapezoidal method in place of Gear ran the whole decks 1.3 to 1.6 times faster, but at 1e-4 it moved the hand-off overshoot from 13.7 % to 17.4 %, out_dc from -0.75 mV to -1.26 mV and the drift from 3.37 mV/ms to 2.79 mV/ms (servo deck at tt). The hand-off figure moved by ten times a tenth of its margin, so Gear stays.
+- This ngspice is built with OpenMP, and unless told otherwise it runs the device loads on two threads. On the first 0.2 ms of the nominal ripple deck at tt (a hand run of a signoff run folder, extracted core) two threads took 27.6 s of wall time and 51 s of CPU time, one thread 39 s of both, and the two wrote the same output to the last digit. With eight copies running at once, as in CI, each copy took 122 s to 137 s on two threads and 72 s to 88 s on one. Every configuration's options now carry ``num_threads=1``, which changes no figure and gives the machine about 1.65 times the throughput under CI's load. Every run time recorded here before this change, and the README's earlier figures, were taken on two threads, so most of the slowness put down to this machine was the threads contending for its cores.
+- At reltol 1e-3 the tone deck at tt took 8.5 minutes against 27.3 minutes at 1e-4 (one thread, ``signoff sim``, extracted core, two or three runs sharing the cores). It gave 46.166 dB and 12509 Hz against 46.072 dB and 12707 Hz. The gain moved by 0.094 dB, just over a tenth of its 0.93 dB margin to 47 dB, so the tone deck stays at 1e-4.
+- At reltol 1e-3 the step bench at tt gave 26.58 Hz against 22.47 Hz at 1e-4 (same conditions, 28 minutes). The move of 4.1 Hz is more than a tenth of the row's distance to 0.5 Hz (2.2 Hz), so the step bench stays at 1e-4.
 
 Clock edges and the time step
 -----------------------------
@@ -359,7 +362,7 @@ Whole decks with the tanh clock and KLU against the pulse clock (``signoff sim``
      - 0.36 %, 0.28 mV/ms, 0.52 mV
      - 24 min against 47 min
 
-The tone, THD and step decks keep their figures within a tenth of their margins and use the tanh clock and KLU (``drive_tanh`` in the fixture). The servo's figures do not: the hand-off overshoot moved by 27 times a tenth of its margin and the drift fell to a value that would meet its row. To tell the edge's shape from the simulator, the servo deck ran with pulse clocks of 3 ns and 8 ns ramps (reltol 1e-4, KLU): 14.26 % and 12.66 % hand-off overshoot, 3.23 mV/ms and 3.26 mV/ms of drift, -1.00 mV and -0.67 mV of out_dc. A real change of the edge therefore moves these figures by about a tenth of what the tanh clock did, and the tanh clock's figures are taken as the simulator's error: without the restarts at the corners the steps through each edge grow, and the servo's residual, which the release loop gain of about 180 carries to the output, is lost in them. The ripple deck's out_dc shows the same at 1e-3 (+1.54 mV against -1.72 mV at 1e-4 on the same clock, where the pulse clock gave -0.47 mV against -0.80 mV). The ripple, servo and settled decks keep the pulse clock (``drive``), and the servo deck adds KLU (13.67 %, 3.37 mV/ms and -0.75 mV against 13.56 %, 3.14 mV/ms and -0.80 mV with the sparse solver). The same servo deck at reltol 1e-5 with KLU tested this reading (``signoff sim``, tt, extracted core). With the pulse clock it gave 15.24 % hand-off overshoot, 2.25 mV/ms of drift and -1.01 mV of out_dc (62 CPU-minutes), and with the tanh clock 13.25 %, 2.10 mV/ms and -0.47 mV (70 CPU-minutes). At 1e-5 the two clocks agree, so the tanh clock's figures at 1e-4 were the simulator's error. The pulse clock at 1e-4 lies 1.6 % of hand-off overshoot, 1.1 mV/ms of drift and 0.26 mV of out_dc from its own figures at 1e-5, so even at 1e-4 the servo deck resolves the hand-off overshoot only to about 2 %, more than a tenth of its margin (0.36 %). The row misses at either tolerance (13 % to 15 % at tt against 10 %), and so does the drift (2.1 mV/ms to 3.4 mV/ms against 0.35 mV/ms); the servo deck stays at 1e-4, the configuration's tolerance, and the open items give this resolution.
+The tone, THD and step decks keep their figures within a tenth of their margins and use the tanh clock and KLU (``drive_tanh`` in the fixture). The servo's figures do not: the hand-off overshoot moved by 27 times a tenth of its margin and the drift fell to a value that would meet its row. To tell the edge's shape from the simulator, the servo deck ran with pulse clocks of 3 ns and 8 ns ramps (reltol 1e-4, KLU): 14.26 % and 12.66 % hand-off overshoot, 3.23 mV/ms and 3.26 mV/ms of drift, -1.00 mV and -0.67 mV of out_dc. A real change of the edge therefore moves these figures by about a tenth of what the tanh clock did, and the tanh clock's figures are taken as the simulator's error: without the restarts at the corners the steps through each edge grow, and the servo's residual, which the release loop gain of about 180 carries to the output, is lost in them. The ripple deck's out_dc shows the same at 1e-3 (+1.54 mV against -1.72 mV at 1e-4 on the same clock, where the pulse clock gave -0.47 mV against -0.80 mV). The ripple, servo and settled decks keep the pulse clock (``drive``). The servo deck adds KLU (13.67 %, 3.37 mV/ms and -0.75 mV against 13.56 %, 3.14 mV/ms and -0.80 mV with the sparse solver), and the ripple deck now does too (see Simulator settings tried for speed). The same servo deck at reltol 1e-5 with KLU tested this reading (``signoff sim``, tt, extracted core). With the pulse clock it gave 15.24 % hand-off overshoot, 2.25 mV/ms of drift and -1.01 mV of out_dc (62 CPU-minutes), and with the tanh clock 13.25 %, 2.10 mV/ms and -0.47 mV (70 CPU-minutes). At 1e-5 the two clocks agree, so the tanh clock's figures at 1e-4 were the simulator's error. The pulse clock at 1e-4 lies 1.6 % of hand-off overshoot, 1.1 mV/ms of drift and 0.26 mV of out_dc from its own figures at 1e-5, so even at 1e-4 the servo deck resolves the hand-off overshoot only to about 2 %, more than a tenth of its margin (0.36 %). The row misses at either tolerance (13 % to 15 % at tt against 10 %), and so does the drift (2.1 mV/ms to 3.4 mV/ms against 0.35 mV/ms); the servo deck stays at 1e-4, the configuration's tolerance, and the open items give this resolution.
 
 THD once the mid-line has settled
 ---------------------------------
@@ -413,7 +416,7 @@ Sample 1 leaves the 20 mV band about 0.57 ms into record and sample 2 about 1.6 
 Run time on the present machine
 -------------------------------
 
-The machine of this revision's work has 8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz, and its runs take two to three times as long as those of the CI run of revision 38ba6a1. CPU times of single runs of this revision with seven to ten runs sharing the cores (``signoff sim``, extracted core, read from the runs' own time counts; the servo and tone decks ran with KLU):
+The machine of this revision's work has 8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz that share one 8 MB L3 cache. The figures of this section up to the CI run of revision 186b386 were taken with two OpenMP threads to each ngspice run, which this build uses unless told otherwise (see Simulator settings tried for speed). CPU times of single runs of revision 8975790 with seven to ten runs sharing the cores (``signoff sim``, extracted core, read from the runs' own time counts; the servo and tone decks ran with KLU):
 
 .. list-table::
    :header-rows: 1
@@ -463,10 +466,23 @@ One run alone on the machine took 99 s where the same run took 128 s beside six 
 
 The tanh clock and KLU (see Clock edges and the time step) bring the tone deck to 39 CPU-minutes, the THD deck to 33 and the step bench to 75, and KLU the servo deck to 39. The 33 ripple runs keep the pulse clock at 23 CPU-minutes each, about 760 of the remaining 1240 CPU-minutes, so the whole run still needs about 155 minutes on 8 cores. No deck of the plan can be left out: every row keeps its corners and samples. The whole .ci/run of revision 186b386 on a clean clone, started with no other run on the machine but two servo runs at 1e-5 for its first 40 minutes, took 177 minutes and exited 0 (core and held SIGNOFF PASS, macuvo and step SIGNOFF OPEN), 57 minutes over CI's 120. The README's table under Run time gives the wall time of each bench's runs from its run folders.
 
+With one thread to each run the machine still shares less than its cores. One short deck (the first 0.2 ms of the nominal ripple deck at tt, a hand run) took 39 s alone and 72 s to 88 s with eight copies running at once, so eight runs give about four times the throughput of one, and the contention does not come from the threads. The whole .ci/run of revision 1fa03bb (one thread) was stopped after 53 minutes, when its ripple runs (19 to 22 minutes each) showed that it would end near 125 minutes. Revision 5678a54 adds KLU to the ripple deck, and its whole .ci/run on a clean clone took 121 minutes (7255 s) and exited 0, with core and held SIGNOFF PASS and macuvo and step SIGNOFF OPEN. Its runs add up to about 1000 minutes: 33 ripple runs of 15 to 19 minutes (554), three tone runs of 52 to 67 (178), the step run of 96, three servo runs of 24 to 29 (79), the THD run of 34 and under 70 for the rest. All 32 ripple samples had started by 86 minutes, and the THD run, which signoff starts after them because its row follows the ripple row in the locked limits, ended the run. glibc's huge-page tunable (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``) ran the short deck in 74 s against 77 s on average with eight copies at once and in 39.7 s against 42.6 s beside one other run, with the same output to the last digit, so .ci/run sets it for the sign-off. The whole run has not been repeated with it.
+
+With every row, corner and sample of the bench plan and the tolerances that its comparisons allow, this machine needs about two hours for the sign-off, against the plan's 65 minutes and the specification's 30. The levers left are those of the architecture: a faster acquire that shortens the start sequence, which every transient repeats, and fewer transistors switching every period, such as the servo's own counter, which goes once it takes its strobes from chopctl.
+
 Order of the sign-off runs
 --------------------------
 
 signoff starts the runs in the order of the rows, and it merges the locked limits ahead of every other file, so the project orders only its own rows. The locked rows come first: the tone deck at three corners, the noise bench, the 32 ripple samples, then the THD run at ss, then the loop, power and start-up runs. The project's rows follow, longest first: the three servo runs, then the short ones. The THD run therefore starts only after every ripple sample has started. In the CI run of revision 38ba6a1 the step runs started last and formed the tail, and in the channel's configuration they would still start after every ripple sample. The high-pass row is therefore a configuration of its own, signoff/step.toml, with the same benches and extraction, and .ci/run starts it beside the channel's configuration on a core of its own, as it does core and held, and gives the channel's configuration the other cores. Every ten minutes .ci/run prints how many runs of each configuration have started and how many are running, so that a run cut off by CI's time limit still shows how far it got.
+
+Clock control logic
+-------------------
+
+A latch-based clock gate of the usual form (latch open while the clock is low, AND with the clock) idles low. Clock low is phase 2 here, so a stopped channel would park in the phase that the held benches do not use (design review, finding 32). chopctl gates in the OR form instead: clk_gated is clk OR the inverted enable, the latch is open while clk is high, and the enable register moves on the falling edge, while the latch is shut. A change of the enable therefore reaches the gate only while clk_gated is forced high, a low phase is passed or held whole, and a stopped clock stays high in phase 1.
+
+The controls are registered on the rising edge, one register delay after clk rises, which can be before clkgen has ended phase 2. The fixture's control sources do the same today, but the servo's own tick changes only once phase 1 has opened. When the servo takes chopctl's transfer strobe in place of its counter, its transfer switches must stay gated by phase 2, or a strobe that rises at the end of the previous phase 2 can close them for a moment. This was not simulated at transistor level.
+
+The logic bench (Icarus, ``signoff sim`` of the logic bench) gives no failed check and no unknown output after reset. The planted fault tests/faults/logic_sync.patch takes en from the first synchroniser stage, and the same bench then counts 1439 failed checks. Hand mutations of a copy were caught as well: a latch open in the low phase (14 failures), a gate without its latch (16) and a divide-by-four counter one period off (126). The stock flow on sky130hd, with CORNERS of slow and fast, gives 88 cells after synthesis and, with the 5 % derate, a worst slack of 0.744 ns at the slow Liberty corner (the clock gate's hold margin) and 0.172 ns at the fast one (hold), with no routing or DRC violation (``signoff sim`` of the flow bench, 86 s to 94 s on two cores). OpenSTA infers no gating check on the OR gate, so scripts/flow_check.tcl takes the gate's two margins from the arrival times at its inputs. As a hand run outside any bench, the routed netlist with the kit's functional cell models passed both logic benches.
 
 Attempts at missed limits
 -------------------------

@@ -12,19 +12,22 @@ Macuvo is one recording channel of a multi-channel neural-probe readout chip in 
 
 Under the diagram, the core is the input modulator, the cascoded pair with the folded cascode and its trim nodes, and the output modulator. It is drawn in Magic. The frontend capacitors and pseudo-resistors, the bias, the clock-phase driver, the servo and the ripple filter are schematics and are not drawn yet.
 
-Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (22.5 Hz at tt in the CI run of revision 186b386, and 30.3 Hz at ss and 36.0 Hz at ff by `make step` on revision 8975790, on the extracted core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
+chopctl, the channel's clock control, is synthesisable SystemVerilog (rtl/chopctl.sv) and goes through the stock OpenROAD flow on sky130hd. It takes clk, rst_n and en and makes the gated clock and every sequencing strobe of the channel. Its routed netlist does not drive the channel benches yet, which still take the clock and the controls from the fixture's sources, and the servo still makes its own transfer strobes.
+
+Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (22.5 Hz at tt in the CI run of revision 5678a54, and 30.3 Hz at ss and 36.0 Hz at ff by `make step` on revision 8975790, on the extracted core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
 
 ## Results
 
-Figures from ngspice on the extracted core. They come from the whole CI run of revision 186b386 on a clean clone, on the 8-core machine of this revision's work, where CI also runs. That run ended with exit code 0 (SIGNOFF PASS for core and held, SIGNOFF OPEN for macuvo and step, every failed item on the open list), but it took 177 minutes, over CI's 120 (see Run time below). The Run column names the source of each row:
+Figures from ngspice on the extracted core. They come from the whole CI run of revision 5678a54 on a clean clone, on the 8-core machine of this revision's work, where CI also runs. That run ended with exit code 0 (SIGNOFF PASS for core and held, SIGNOFF OPEN for macuvo and step, every failed item on the open list) after 121 minutes, a minute over CI's 120 (see Run time below). Its figures equal those of the CI run of revision 186b386 but for the rows read on the ripple deck, which now uses ngspice's KLU solver, and the new rows of the clock control. The Run column names the source of each row:
 
-- CI: the whole CI run of revision 186b386, from its run folders; for the high-pass row at ss and ff, `make step` on revision 8975790
+- CI: the whole CI run of revision 5678a54, from its run folders; for the high-pass row at ss and ff, `make step` on revision 8975790
 
 The Netlist column says which core each figure ran on:
 
 - extracted: signoff's own extraction of the drawn core (capacitance only), with every other block from its schematic (signoff/macuvo.toml and signoff/step.toml)
 - spread: Magic's extraction of the same layout with each node's junction area spread over its terminals (signoff/held.toml, see below)
 - schematic: a bench that holds no core (the release element and the servo alone)
+- RTL and routed: chopctl's SystemVerilog in Icarus, and its netlist from the stock flow on sky130hd (the logic rows are judged once, in the tt column, since no process corner bears on them; the flow times its own slow and fast Liberty corners)
 
 Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and ff at 1.9 V and 70 C with res and cap low. A blank cell is a corner that the row does not name. Rows with samples give |mean| + 3 sigma over 16 mismatch samples with fixed seeds. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance, and it excludes the electrode's own noise.
 
@@ -36,9 +39,9 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 | THD, 3 mVpp at 2 kHz, 1 ms once the mid-line has settled | at most -40 dB | | -44.61 dB | | extracted | CI | met |
 | Supply power | at most 36 uW | 27.4 uW | | | extracted | CI | met |
 | Bias start-up, worst of two ramps | at most 100 us | 4.6 us | 6.0 us | 3.2 us | extracted | CI | met |
-| Output DC 0.25 ms into record (project row) | within 20 mV | 15.6 mV | 10.2 mV | | extracted | CI | met |
+| Output DC 0.25 ms into record (project row) | within 20 mV | 16.4 mV | 9.5 mV | | extracted | CI | met |
 | Output drift in record, nominal devices (project row) | at most 0.35 mV/ms | 3.37 mV/ms | 8.01 mV/ms | -0.51 mV/ms | extracted | CI | unmet |
-| Output 0.1 ms into record after a restart of chopping (project row) | within 110 mV | 7.5 mV | | | extracted | CI | met |
+| Output 0.1 ms into record after a restart of chopping (project row) | within 110 mV | 8.0 mV | | | extracted | CI | met |
 | High-pass corner, step in record (project row, signoff/step.toml) | at most 0.5 Hz | 22.47 Hz | 30.27 Hz | 36.00 Hz | extracted | CI at tt; ss and ff by make step on revision 8975790 (pulse clock, sparse solver) | unmet, out of reach at this placement |
 | Servo overshoot, fast acquire, nominal devices (project row) | at most 10 % | 3.34 % | 3.44 % | 5.14 % | extracted | CI | met |
 | Servo overshoot, acquire alone, nominal devices (project row) | at most 10 % | 13.67 % | 9.77 % | 20.65 % | extracted | CI | unmet |
@@ -53,13 +56,18 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 | R_sc of the core, clock running (core configuration) | 4.3 to 5.4 MOhm | 4.32 MOhm | 4.35 MOhm | 4.33 MOhm | extracted | CI | met |
 | Release element current (project row) | at most 1 pA | 0.44 pA | 0.34 pA | 0.08 pA | schematic | CI | met |
 | Servo supply power, largest of three modes (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.996 uW | schematic | CI | met |
-| Model against transistors, clock control logic and its flow | | | | | | | not built |
+| Clock control, self-checking logic bench, failed checks | 0 | 0 | | | RTL | CI | met |
+| Clock control, outputs unknown after reset | 0 | 0 | | | RTL | CI | met |
+| Clock control, worst slack at the slow Liberty corner, 5 % derate | at least 0 ns | 0.744 ns | | | routed | CI | met |
+| Clock control, worst slack at the fast Liberty corner, 5 % derate | at least 0 ns | 0.172 ns | | | routed | CI | met |
+| Clock control, routing and DRC violations | 0 | 0 | | | routed | CI | met |
+| Model against transistors | | | | | | | not built |
 
 The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 129.7 mV with a time constant of 1.23 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt (design notes, Clock edges and the time step). The high-pass figures at ss and ff come from `make step` on revision 8975790 (pulse clock, sparse solver).
 
 The extraction that signoff makes of the core gives each shorted dummy switch the whole junction area of its node as well as the device that already carries it, so the summing nodes carry 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The extra leakage upsets the femtoampere balance at the summing nodes, and the two benches that hold the clock find no DC solution at tt and ss and a wrong one at ff. These rows stay open with reasons that start with "tool:". signoff/held.toml runs the same two benches on Magic's extraction of the same layout with each node's area spread over its terminals, and those are the figures the design is judged by. The benches with the clock running are not upset by the leakage and use the sign-off extraction.
 
-signoff/core.toml signs off the core alone and passes (SIGNOFF PASS). DRC gives zero errors with the kit's KLayout deck and with Magic's full rules, LVS matches 67 devices and 15 ports, and the capacitance extraction adds 1578 fF of wiring. Its row is R_sc above. Two planted faults are caught. The start-up device disconnected (tests/faults/startup_open.patch) is caught by the startup row, and one broken connection in the layout script (tests/faults/layout_open.patch) is caught by LVS.
+signoff/core.toml signs off the core alone and passes (SIGNOFF PASS). DRC gives zero errors with the kit's KLayout deck and with Magic's full rules, LVS matches 67 devices and 15 ports, and the capacitance extraction adds 1578 fF of wiring. Its row is R_sc above. Three planted faults are caught. The start-up device disconnected (tests/faults/startup_open.patch) is caught by the startup row, one broken connection in the layout script (tests/faults/layout_open.patch) by LVS, and chopctl taking en from the first stage of its synchroniser (tests/faults/logic_sync.patch) by the logic bench.
 
 Only SIGNOFF PASS is signed off. Every row that is not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -83,6 +91,23 @@ The core measures 101.8 um by 222.5 um (22649 um2). The input pair is a common c
 | acquire | input | runs the servo while high: fast while release is also high, slower against the record plant while release is low; low holds the trim |
 | out | output | filter output, drives 0.5 pF |
 
+chopctl's ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 200 kHz clock, high is phase 1 |
+| rst_n | input | asynchronous reset, active low; must be released at least 100 us after the supply reaches 90 % |
+| en | input | chopping enable, asynchronous, through a two-stage synchroniser |
+| clk_gated | output | clock for clkgen; held high (phase 1) in reset, while en is low and for the first 20 periods after each start |
+| settle | output | high in reset, while en is low and for the first 52 periods of each start |
+| release_on | output | periods 52 to 179 of each start (release is a keyword in Verilog) |
+| acquire | output | periods 100 to 259 of each start |
+| transfer | output | the servo's transfer strobe: every period from 100 to 179, then one period in four up to 256 |
+| record | output | from period 260 |
+| record_transfer | output | one period in each group of RECORD_PERIODS (1024 by default), for the record servo |
+
+Period 0 is the first rising edge of clk at which the synchronised en is high. The 20 held periods before chopping starts are those that the ripple, servo and settled benches hold.
+
 After power-up and after every restart of chopping, the controls run a start sequence on the clock: settle for 32 periods, release alone for 48, release with acquire for 80, acquire alone for 80, then record 1.2 ms after the clock starts. Every transient bench follows it, each control through 1 kOhm with 5 ns edges, and the clock through 1 kOhm with edges shaped as a hyperbolic tangent, 4 ns from 10 % to 90 %, which give ngspice no corner to restart its step at. The ripple, servo and settled benches first hold phase 1 with settle high for 20 periods, as the clock control will hold the channel in reset, so their record starts at 1.3 ms. Benches that hold the clock (loop gain, noise) hold it high with every control low.
 
 ## Set-up
@@ -94,7 +119,7 @@ make          # netlists from the schematics, the core's layout and extraction, 
 make check    # tests of the measurement scripts
 ```
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the four configurations (step, core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench at ss and ff), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` and `make settled` on this revision are in `doc/design_notes.rst`. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the four configurations (step, core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench at ss and ff), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` and `make settled` on this revision are in `doc/design_notes.rst`. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -102,10 +127,12 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 |---|---|
 | xschem/ | leaf cells: chopper, core, frontend, bias, clkgen, servo, ripple_filter |
 | spice/ | the hand-written top level, macuvo |
+| rtl/ | chopctl, the clock control |
+| flow/ | chopctl's configuration and constraints for the stock OpenROAD flow |
 | layout/ | the Magic scripts that draw the core and make its spread extraction |
 | benches/ | ngspice testbenches, the electrode and control fixture, the channel's bench list and the held benches' list, which both channel configurations include |
 | scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot) |
-| tests/ | tcltest tests of the measurement code, its inputs in tests/cases/, the planted faults in tests/faults/ |
+| tests/ | tcltest tests of the measurement and report code, its inputs in tests/cases/, chopctl's testbenches in tests/logic/, the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (core, held, macuvo and step), the locked limits and the list of open items |
 | sweeps/ | the configurations of the crossings and of the THD run with 3 sigma offsets, outside CI |
 | doc/ | design review findings, design notes and the layout picture |
@@ -117,7 +144,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | core | rsc_mohm | the core alone with the clock running, 1 mV across the summing nodes in each sign for ten periods, R_sc from the charge carried |
 | channel | gain_db, c_eq_ff, f3db_hz, gain_peak_db, out_dc, sum_p_dc, sum_n_dc | ten tones of 0.1 mV from 1 kHz to 20 kHz starting at record, fitted together over a quadratic tail from 0.2 ms to 1.2 ms into record; gain of the 1 kHz tone, -3 dB point above the passband peak; tanh clock edges and KLU |
 | noise | noise_uvrms, noise_held_uvrms, noise_cg_uvrms, nef, held_offset_mv | .noise with the clock held at a DC solution, contributions ahead of the output modulator folded, plus 8 kT f_clk Cg referred to the input |
-| ripple | ripple_uvpp, drift_mv_per_ms, out_dc_mv, out_start_mv, power_uw | zero input, phase 1 held with settle high for 20 periods, then the start sequence (record from 1.3 ms); 0.2 ms window from 50 us into record: output less its one-period running mean over 200, drift between the first and last period means, out - vref over the periods that end 0.25 ms (out_dc) and 0.1 ms (out_start) into record, average supply power; reltol 1e-3 |
+| ripple | ripple_uvpp, drift_mv_per_ms, out_dc_mv, out_start_mv, power_uw | zero input, phase 1 held with settle high for 20 periods, then the start sequence (record from 1.3 ms); 0.2 ms window from 50 us into record: output less its one-period running mean over 200, drift between the first and last period means, out - vref over the periods that end 0.25 ms (out_dc) and 0.1 ms (out_start) into record, average supply power; reltol 1e-3, KLU |
 | servo | acquire_overshoot_pct, handoff_overshoot_pct, drift_mv_per_ms and the ripple deck's figures | the ripple deck with nominal devices at reltol 1e-4 with KLU; overshoot of the servo in its two running modes, drift over the ripple window |
 | thd | thd_db, midline_shift_mv, midline_tau_ms, window_from_ms | 3 mVpp at 2 kHz from the start of record to 7 ms; the tone's period means fitted as one exponential, the window opens on the first tone period at which the fit lies within 5 mV of its final level, harmonics fitted together over a quadratic tail over 1 ms; reltol 1e-3, tanh clock edges and KLU |
 | loop | pm_deg, ugf_hz | Middlebrook loop gain at the core output, clock held, at a DC solution |
@@ -127,25 +154,31 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | settled | out - vref every 0.25 ms into record | the ripple deck carried to 5 ms, for two mismatch samples at tt by `make settled` |
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
+| logic | failures, unknown_outputs | chopctl in Icarus: every period of the start sequence checked against its expected strobes, en falling and rising in record, reset in the middle of the sequence, whole low phases of clk_gated; a second test counts the outputs that are X or Z after reset |
+| flow | slack_slow_ns, slack_fast_ns, violations | the stock OpenROAD flow on sky130hd from scratch, then each Liberty corner loaded alone with a 5 % derate: worst setup, hold and clock-gate margin, and the DRC and antenna violations left |
 
 ## Run time
 
-CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on all cores but one, and step, core and held on one core each. On the machine of this revision's work (8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz), where CI also runs, every run takes two to three times as long as on the machine of the CI run of revision 38ba6a1. The whole .ci/run of revision 186b386 on a clean clone took 177 minutes, all of it sign-off but under a minute of build and tests, and exited 0: core and held SIGNOFF PASS, macuvo and step SIGNOFF OPEN with every failed item on the open list. Wall time of one run of each bench, read from that run's folders (ngspice, one thread, seven to ten runs sharing the cores):
+CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on every core, and step, core and held on one core each beside it. The machine of this revision's work, where CI also runs, has 8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz that share one 8 MB L3 cache. Eight runs at once take about twice as long each as one run alone, so the machine gives about four times the throughput of one run. Every ngspice run has one thread (`num_threads=1` in each configuration's options). Before revision 1fa03bb this ngspice's OpenMP build gave each run two threads, which with a run on every core only contended, and the whole run took 177 minutes (CI run of revision 186b386).
+
+The whole .ci/run of revision 5678a54 on a clean clone took 121 minutes (7255 s), 120 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo and step SIGNOFF OPEN with every failed item on the open list. That is a minute over CI's 120. The next revision sets glibc's huge-page tunable for the sign-off, which gave the same output to the last digit and ran a short deck 4 % to 7 % faster (hand runs); the whole run was not repeated with it. Wall time of the runs of each bench, read from that run's folders (one thread each, nine to eleven runs sharing the cores for most of the run):
 
 | Bench | Configuration | Runs | Simulated in each | Tolerance and clock | Wall time per run |
 |---|---|---|---|---|---|
-| channel (tone deck) | macuvo | 3 | 2.4 ms | 1e-4, tanh clock, KLU | 66 to 84 min |
-| ripple | macuvo | 33 | 1.56 ms | 1e-3, pulse clock | 20 to 30 min |
-| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 27 to 31 min |
-| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 43 min |
-| step | step | 1 | 2 channels, 1.86 ms | 1e-4, tanh clock, KLU | 114 min |
+| channel (tone deck) | macuvo | 3 | 2.4 ms | 1e-4, tanh clock, KLU | 52 to 67 min |
+| ripple | macuvo | 33 | 1.56 ms | 1e-3, pulse clock, KLU | 15 to 19 min |
+| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 24 to 29 min |
+| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 34 min |
+| step | step | 1 | 2 channels, 1.86 ms | 1e-4, tanh clock, KLU | 96 min |
 | noise | macuvo | 3 | .op, .ac and .noise | 1e-4, clock held | under 4 min |
-| noise | held | 3 | .op, .ac and .noise | 1e-4, clock held | under 3 min |
-| loop | macuvo | 3 | .ac | 1e-4, clock held | under 1 min |
+| noise | held | 3 | .op, .ac and .noise | 1e-4, clock held | under 2 min |
+| loop | macuvo | 3 | .ac | 1e-4, clock held | under 2 min |
 | loop | held | 3 | .ac | 1e-4, clock held | under 3 min |
 | startup | macuvo | 3 | two ramps, 1.25 ms | 1e-4 | 2 min |
 | release | macuvo | 3 | 21.25 us | 1e-4 with tighter absolute tolerances | 2 min |
-| servopower | macuvo | 3 | 1.3 ms | 1e-4 | 4 to 5 min |
-| core | core | 3 | 161 us | 1e-4 | 7 to 13 min |
+| servopower | macuvo | 3 | 1.3 ms | 1e-4 | 4 min |
+| core | core | 3 | 161 us | 1e-4 | 5 to 9 min |
+| logic | macuvo | 1 | Icarus, two testbenches | | under a minute |
+| flow | macuvo | 1 | the stock flow on two cores, then two timing corners | | 2.5 min |
 
-The 33 ripple runs are about 60 % of the CPU time. They share one deck for four rows, and they keep the clock's pulse edges, because the tanh edges, which make the tone and THD decks two to three times faster, moved the servo's figures (design notes, Clock edges and the time step). The run exceeds both CI's 120 minutes and the 30-minute aim of the specification on this machine, and the ci_time item of the open items carries the figures.
+The runs add up to about 1000 minutes. The 33 ripple runs are 55 % of them, and the THD run, which signoff starts after the last ripple sample because its row follows the ripple row in the locked limits, ends the run about 34 minutes later. The tone and step decks stay at 1e-4 because at 1e-3 they moved the gain and the high-pass corner by more than a tenth of their margins (design notes, Simulator settings tried for speed). The run exceeds the 30-minute aim of the specification and the 65 minutes of the bench plan, and reaches CI's 120 minutes on this machine; the ci_time item of the open items carries the figures.
