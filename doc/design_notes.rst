@@ -466,7 +466,7 @@ One run alone on the machine took 99 s where the same run took 128 s beside six 
 
 The tanh clock and KLU (see Clock edges and the time step) bring the tone deck to 39 CPU-minutes, the THD deck to 33 and the step bench to 75, and KLU the servo deck to 39. The 33 ripple runs keep the pulse clock at 23 CPU-minutes each, about 760 of the remaining 1240 CPU-minutes, so the whole run still needs about 155 minutes on 8 cores. No deck of the plan can be left out: every row keeps its corners and samples. The whole .ci/run of revision 186b386 on a clean clone, started with no other run on the machine but two servo runs at 1e-5 for its first 40 minutes, took 177 minutes and exited 0 (core and held SIGNOFF PASS, macuvo and step SIGNOFF OPEN), 57 minutes over CI's 120. The README's table under Run time gives the wall time of each bench's runs from its run folders.
 
-With one thread to each run the machine still shares less than its cores. One short deck (the first 0.2 ms of the nominal ripple deck at tt, a hand run) took 39 s alone and 72 s to 88 s with eight copies running at once, so eight runs give about four times the throughput of one, and the contention does not come from the threads. The whole .ci/run of revision 1fa03bb (one thread) was stopped after 53 minutes, when its ripple runs (19 to 22 minutes each) showed that it would end near 125 minutes. Revision 5678a54 adds KLU to the ripple deck, and its whole .ci/run on a clean clone took 121 minutes (7255 s) and exited 0, with core and held SIGNOFF PASS and macuvo and step SIGNOFF OPEN. Its runs add up to about 1000 minutes: 33 ripple runs of 15 to 19 minutes (554), three tone runs of 52 to 67 (178), the step run of 96, three servo runs of 24 to 29 (79), the THD run of 34 and under 70 for the rest. All 32 ripple samples had started by 86 minutes, and the THD run, which signoff starts after them because its row follows the ripple row in the locked limits, ended the run. glibc's huge-page tunable (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``) ran the short deck in 74 s against 77 s on average with eight copies at once and in 39.7 s against 42.6 s beside one other run, with the same output to the last digit, so .ci/run sets it for the sign-off. The whole run has not been repeated with it.
+With one thread to each run the machine still shares less than its cores. One short deck (the first 0.2 ms of the nominal ripple deck at tt, a hand run) took 39 s alone and 72 s to 88 s with eight copies running at once, so eight runs give about four times the throughput of one, and the contention does not come from the threads. The whole .ci/run of revision 1fa03bb (one thread) was stopped after 53 minutes, when its ripple runs (19 to 22 minutes each) showed that it would end near 125 minutes. Revision 5678a54 adds KLU to the ripple deck, and its whole .ci/run on a clean clone took 121 minutes (7255 s) and exited 0, with core and held SIGNOFF PASS and macuvo and step SIGNOFF OPEN. Its runs add up to about 1000 minutes: 33 ripple runs of 15 to 19 minutes (554), three tone runs of 52 to 67 (178), the step run of 96, three servo runs of 24 to 29 (79), the THD run of 34 and under 70 for the rest. All 32 ripple samples had started by 86 minutes, and the THD run, which signoff starts after them because its row follows the ripple row in the locked limits, ended the run. glibc's huge-page tunable (``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``) ran the short deck in 74 s against 77 s on average with eight copies at once and in 39.7 s against 42.6 s beside one other run, with the same output to the last digit, and ``signoff sim`` of the start-up bench at tt with it gave the same 4.55641 us, so .ci/run sets it for the sign-off. The whole run has not been repeated with it.
 
 With every row, corner and sample of the bench plan and the tolerances that its comparisons allow, this machine needs about two hours for the sign-off, against the plan's 65 minutes and the specification's 30. The levers left are those of the architecture: a faster acquire that shortens the start sequence, which every transient repeats, and fewer transistors switching every period, such as the servo's own counter, which goes once it takes its strobes from chopctl.
 
