@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout layout-png channel check signoff gmin step settled crossings thd3sigma clean
+.PHONY: all netlists layout layout-png channel check signoff gmin step settled crossings thd3sigma clean rtl logic flow
 
 all: netlists layout channel
 
@@ -80,8 +80,6 @@ thd3sigma: netlists
 	signoff sim sweeps/thd3sigma.toml thd --corner ss_plus,ss_minus -j 2 --out build/thd3sigma/runs
 
 # chopctl: the RTL compiled alone, and its two command benches by hand
-.PHONY: rtl logic flow
-
 rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/chopctl.vvp rtl/chopctl.sv
