@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout layout-png channel check signoff gmin step settled crossings thd3sigma clean rtl logic flow
+.PHONY: all netlists layout layout-png channel check signoff gmin step settled crossings thd3sigma clean rtl logic flow datasheet model
 
 all: netlists layout channel
 
@@ -30,7 +30,6 @@ check: netlists
 	tclsh tests/all.tcl
 
 signoff: netlists layout
-	signoff run -j $$(nproc) signoff/step.toml
 	signoff run -j $$(nproc) signoff/core.toml
 	signoff run -j $$(nproc) signoff/held.toml
 	signoff run -j $$(nproc) signoff/macuvo.toml
@@ -51,9 +50,17 @@ clean:
 gmin: netlists
 	signoff sim signoff/macuvo.toml gmin --corner ff --out build/gmin
 
-# the step bench at the corners that CI leaves out
+# the step bench at every corner, outside CI, and the model's corner beside it; the
+# step bench misses the 0.5 Hz row, so its status is kept and the comparison still runs
 step: netlists layout
-	signoff sim signoff/step.toml step --corner ss,ff -j 2 --out build/step
+	status=0; signoff sim sweeps/step.toml step --corner tt,ss,ff -j 3 --out build/step || status=$$?; \
+	signoff sim signoff/macuvo.toml modelfit --corner tt,ss,ff -j 3 --out build/modelfit || status=$$?; \
+	tclsh scripts/step_compare.tcl build/step/spec/step build/modelfit/spec/modelfit || status=$$?; \
+	exit $$status
+
+# the model against its own 1 kHz tone on the transistors at every corner, outside CI
+model: netlists layout
+	signoff sim sweeps/model.toml model --corner tt,ss,ff -j 3 --out build/model
 
 # two mismatch samples of the ripple deck at tt carried to 5 ms
 settled: netlists layout
@@ -90,3 +97,11 @@ logic:
 # the stock flow from scratch on two cores, about 1.5 minutes
 flow:
 	signoff sim signoff/macuvo.toml flow --corner tt --out build/flowsim
+
+# the datasheet's tables and curves from a whole sign-off run; gnuplot from Debian's packages
+RUNS ?= build/signoff
+
+datasheet:
+	tclsh scripts/datasheet.tcl $(RUNS) doc/datasheet_tables.rst
+	tclsh scripts/plots.tcl $(RUNS) build/plots
+	gnuplot -e "data='build/plots'; out='doc'" doc/plots.gp

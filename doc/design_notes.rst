@@ -314,6 +314,9 @@ Settings of ngspice were tried on the first 0.15 ms of the nominal ripple deck a
 - This ngspice is built with OpenMP, and unless told otherwise it runs the device loads on two threads. On the first 0.2 ms of the nominal ripple deck at tt (a hand run of a signoff run folder, extracted core) two threads took 27.6 s of wall time and 51 s of CPU time, one thread 39 s of both, and the two wrote the same output to the last digit. With eight copies running at once, as in CI, each copy took 122 s to 137 s on two threads and 72 s to 88 s on one. Every configuration's options now carry ``num_threads=1``, which changes no figure and gives the machine about 1.65 times the throughput under CI's load. Every run time recorded here before this change, and the README's earlier figures, were taken on two threads, so most of the slowness put down to this machine was the threads contending for its cores.
 - At reltol 1e-3 the tone deck at tt took 8.5 minutes against 27.3 minutes at 1e-4 (one thread, ``signoff sim``, extracted core, two or three runs sharing the cores). It gave 46.166 dB and 12509 Hz against 46.072 dB and 12707 Hz. The gain moved by 0.094 dB, just over a tenth of its 0.93 dB margin to 47 dB, so the tone deck stays at 1e-4.
 - At reltol 1e-3 the step bench at tt gave 26.58 Hz against 22.47 Hz at 1e-4 (same conditions, 28 minutes). The move of 4.1 Hz is more than a tenth of the row's distance to 0.5 Hz (2.2 Hz), so the step bench stays at 1e-4.
+- With tones of 0.2 mV in place of 0.1 mV, so that the output's swing stands further above what reltol 1e-3 resolves, the ten-tone deck at 1e-3 gave 46.283 dB and 12080 Hz at tt and 45.689 dB and 10647 Hz at ss (``signoff sim``, extracted core), against 46.072 dB and 12707 Hz, and 45.705 dB and 10.8 kHz in the CI run at 1e-4 with 0.1 mV. The gain moved by 0.21 dB at tt, so the tone deck stays at 1e-4 with 0.1 mV tones.
+- A time step of 50 ns in place of 10 ns in the core's block run (161 us of the core with the clock running) took 97 s against 93 s and gave the same R_sc and gm to six digits, so the breakpoints of the clock's ramps, not the step limit, set its time points.
+- Copies of the first 0.1 ms of the ripple deck at tt (reltol 1e-3, KLU, one thread each, with one other run on the machine) took 33 s each with two runs at once, 40 s with four, 47 s with six and 54 s with eight. The throughput still rises at eight runs at once, so the sign-off keeps a run on every core.
 
 Clock edges and the time step
 -----------------------------
@@ -473,7 +476,7 @@ With every row, corner and sample of the bench plan and the tolerances that its 
 Order of the sign-off runs
 --------------------------
 
-signoff starts the runs in the order of the rows, and it merges the locked limits ahead of every other file, so the project orders only its own rows. The locked rows come first: the tone deck at three corners, the noise bench, the 32 ripple samples, then the THD run at ss, then the loop, power and start-up runs. The project's rows follow, longest first: the three servo runs, then the short ones. The THD run therefore starts only after every ripple sample has started. In the CI run of revision 38ba6a1 the step runs started last and formed the tail, and in the channel's configuration they would still start after every ripple sample. The high-pass row is therefore a configuration of its own, signoff/step.toml, with the same benches and extraction, and .ci/run starts it beside the channel's configuration on a core of its own, as it does core and held, and gives the channel's configuration the other cores. Every ten minutes .ci/run prints how many runs of each configuration have started and how many are running, so that a run cut off by CI's time limit still shows how far it got.
+signoff starts the runs in the order of the rows, and it merges the locked limits ahead of every other file, so the project orders only its own rows. The locked rows come first: the tone deck at three corners, the noise bench, the 32 ripple samples, then the THD run at ss, then the loop, power and start-up runs. The project's rows follow, longest first: the three servo runs, then the short ones. The THD run therefore starts only after every ripple sample has started. In the CI run of revision 38ba6a1 the step runs started last and formed the tail, and in the channel's configuration they would still start after every ripple sample. The high-pass row was therefore a configuration of its own, signoff/step.toml, which .ci/run started beside the channel's configuration on a core of its own, as it does core and held. Since the real-number model exists, the high-pass row reads the model's corner in the channel's configuration, and the step bench runs outside CI (see Real-number model). Every ten minutes .ci/run prints how many runs of each configuration have started and how many are running, so that a run cut off by CI's time limit still shows how far it got.
 
 Clock control logic
 -------------------
@@ -483,6 +486,19 @@ A latch-based clock gate of the usual form (latch open while the clock is low, A
 The controls are registered on the rising edge, one register delay after clk rises, which can be before clkgen has ended phase 2. The fixture's control sources do the same today, but the servo's own tick changes only once phase 1 has opened. When the servo takes chopctl's transfer strobe in place of its counter, its transfer switches must stay gated by phase 2, or a strobe that rises at the end of the previous phase 2 can close them for a moment. This was not simulated at transistor level.
 
 The logic bench (Icarus, ``signoff sim`` of the logic bench) gives no failed check and no unknown output after reset. The planted fault tests/faults/logic_sync.patch takes en from the first synchroniser stage, and the same bench then counts 1439 failed checks. Hand mutations of a copy were caught as well: a latch open in the low phase (14 failures), a gate without its latch (16) and a divide-by-four counter one period off (126). The stock flow on sky130hd, with CORNERS of slow and fast, gives 88 cells after synthesis and, with the 5 % derate, a worst slack of 0.744 ns at the slow Liberty corner (the clock gate's hold margin) and 0.172 ns at the fast one (hold), with no routing or DRC violation (``signoff sim`` of the flow bench, 86 s to 94 s on two cores). OpenSTA infers no gating check on the OR gate, so scripts/flow_check.tcl takes the gate's two margins from the arrival times at its inputs. As a hand run outside any bench, the routed netlist with the kit's functional cell models passed both logic benches.
+
+Real-number model
+-----------------
+
+model/macuvo.sv models the channel as its node equations, averaged over the chopper: the electrode, Cin to each summing node, Cf with its pseudo-resistor, settle switch and release element across it, R_sc between the summing nodes, the OTA as gm times the summing nodes' difference less the running output conductance g_run at ota_out, C0 and the core's output capacitance, the two-pole filter and its load, the servo's integrator with its proportional path and its transfers, the chopped pair offset as a square-wave current at ota_out, and a white input noise with a seed. The equations are written once as the current out of each node and the charge on its capacitors, and the solver takes G and C from them. It steps them with the second-order backward difference, which stays stable with the two poles near 50 MHz that the settle switch and the electrode's series resistance give. C_eq is not a parameter. It comes out of the equations as 2 C_L/(gm R_sc), because the current through R_sc leaves one summing node and enters the other, and for the same reason the corner is 2 g_run/(2 pi gm R_sc (Cf + C_eq)).
+
+The parameters come from block runs at the corner that signoff sets, through its header and netlist (scripts/blocks.tcl). Each capacitor and resistor of the frontend, the filter and the servo is read from the netlist and simulated alone with the kit's model, C0, C_out and the summing node's parasitic capacitance come from .ac runs of the core with the clock held at a DC solution, R_sc and gm from the core with the clock running (the method of the core bench), and g_run from the core with the frontend attached and ota_out forced 25 mV either side of vref, with the clock running. The charge that the ota_out source carries is read over the last 50 us of two halves of 225 us. Halves of 150 us read g_run 40 % high at tt, and halves of 337.5 us read 1.5 % lower than 225 us at tt and 2.2 % lower at ss, so CI takes one pair of 225 us halves. The servo's block run holds out 1 mV either side of vref with acquire high alone and reads the trim step at each transfer, and a core run converts the trim current into ota_out current. At tt the servo moves the ota_out current by -26.9 nA per volt of output error at each transfer, negative feedback.
+
+At tt the block runs give Cin of 10.00 pF, Cf of 32.8 fF, R_sc of 4.32 MOhm, gm of 112.8 uS, g_run of 2.17 nS and a load of 3.65 pF at ota_out, so C_eq is 15.0 fF, and the model gives 46.32 dB at 1 kHz and a corner of 30.66 Hz (modelfit bench, ``signoff sim`` of this revision, extracted core). The channel bench's C_eq, taken from its gain with the same Cin and Cf, is 16.9 fF, so the model's C_eq is about 11 % low and its gain about 0.3 dB high. The load's share of C_eq is the likeliest place for the difference, since the extracted core's wiring at ota_out is counted only through the held .ac run. The step bench on the transistors gave 22.47 Hz at tt (CI run of revision 186b386), so the model's corner lies 36 % above it, outside the 20 % within which the model may carry the high-pass corner's long records. g_run is read with ota_out forced, where the summing nodes' common level floats and moves, and in the running channel the loop holds it, which may be why. This is not resolved, and the model carries no long record yet (open item model).
+
+The model's own transistor tone (benches/model/tone.sp) is one 1 kHz tone of 1 mV through the channel bench's start sequence, read from 0.2 ms to 1.2 ms into record. A 1 mV tone read 45.960 dB at reltol 1e-3 and 45.969 dB at 1e-4, and a 0.3 mV tone 45.975 dB and 45.953 dB, while a 0.1 mV tone read 45.913 dB at 1e-3 (``signoff sim`` at tt, extracted core). At 1 mV the deck therefore runs at 1e-3, in 8.4 minutes against 26.7 minutes at 1e-4, with the gain resolved to about 0.01 dB. One tone reads about 0.1 dB below the ten-tone channel bench's 1 kHz figure (46.07 dB) at the same corner.
+
+CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the high-pass row its figure and the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision). The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, runs at every corner only in ``make model`` (sweeps/model.toml). At about 21 minutes alone at each corner it would add about 60 CPU-minutes to the end of the sign-off, which on this machine would take the whole CI run past its 120 minutes (see Run time on the present machine), so the model_gain row stays open with the figures of ``make model``.
 
 Attempts at missed limits
 -------------------------

@@ -1,0 +1,4 @@
+[[spec]]
+name = "gain"
+figure = "channel.gain_db"
+min = 45 47
