@@ -492,13 +492,13 @@ Real-number model
 
 model/macuvo.sv models the channel as its node equations, averaged over the chopper: the electrode, Cin to each summing node, Cf with its pseudo-resistor, settle switch and release element across it, R_sc between the summing nodes, the OTA as gm times the summing nodes' difference less the running output conductance g_run at ota_out, C0 and the core's output capacitance, the two-pole filter and its load, the servo's integrator with its proportional path and its transfers, the chopped pair offset as a square-wave current at ota_out, and a white input noise with a seed. The equations are written once as the current out of each node and the charge on its capacitors, and the solver takes G and C from them. It steps them with the second-order backward difference, which stays stable with the two poles near 50 MHz that the settle switch and the electrode's series resistance give. C_eq is not a parameter. It comes out of the equations as 2 C_L/(gm R_sc), because the current through R_sc leaves one summing node and enters the other, and for the same reason the corner is 2 g_run/(2 pi gm R_sc (Cf + C_eq)).
 
-The parameters come from block runs at the corner that signoff sets, through its header and netlist (scripts/blocks.tcl). Each capacitor and resistor of the frontend, the filter and the servo is read from the netlist and simulated alone with the kit's model, C0, C_out and the summing node's parasitic capacitance come from .ac runs of the core with the clock held at a DC solution, R_sc and gm from the core with the clock running (the method of the core bench), and g_run from the core with the frontend attached and ota_out forced 25 mV either side of vref, with the clock running. The charge that the ota_out source carries is read over the last 50 us of two halves of 225 us. Halves of 150 us read g_run 40 % high at tt, and halves of 337.5 us read 1.5 % lower than 225 us at tt and 2.2 % lower at ss, so CI takes one pair of 225 us halves. The servo's block run holds out 1 mV either side of vref with acquire high alone and reads the trim step at each transfer, and a core run converts the trim current into ota_out current. At tt the servo moves the ota_out current by -26.9 nA per volt of output error at each transfer, negative feedback.
+The parameters come from block runs at the corner that signoff sets, through its header and netlist (scripts/blocks.tcl). Each capacitor and resistor of the frontend, the filter and the servo is read from the netlist and simulated alone with the kit's model, C0, C_out and the summing node's parasitic capacitance come from .ac runs of the core with the clock held at a DC solution, R_sc and gm from the core with the clock running (the method of the core bench), and g_run from the core with the frontend attached and ota_out forced 25 mV either side of vref, with the clock running. The charge that the ota_out source carries is read over the last 50 us of two halves of 225 us. Halves of 150 us read g_run 43 % high at tt (3.10 nS against 2.17 nS), and halves of 337.5 us read 1.5 % lower than 225 us at tt, 2.2 % at ss and 1.3 % at ff (hand runs of scripts/blocks.tcl on signoff's header and netlist of this revision). The model bench runs both and takes the longer, and CI's modelfit bench takes one pair of 225 us halves. The held and pseudo-resistor runs reach their operating points by gmin stepping, which ngspice counts as a DC solution, and no run needed the transient fallback. The servo's block run holds out 1 mV either side of vref with acquire high alone and reads the trim step at each transfer, and a core run converts the trim current into ota_out current. The servo moves the ota_out current by -26.9 nA, -24.0 nA and -28.9 nA per volt of output error at each transfer at tt, ss and ff, which is negative feedback at every corner, and the transfers alone inject as much as an output error of 2.2 mV, 2.6 mV and 1.0 mV would (the same hand runs; a hand run at reltol 1e-5 at tt moved the step by 0.8 %). Alone on the machine, the block runs take 24 to 28 minutes at each corner, of which the two output conductance runs take 7 to 8 and 11.5 to 14 minutes.
 
 At tt the block runs give Cin of 10.00 pF, Cf of 32.8 fF, R_sc of 4.32 MOhm, gm of 112.8 uS, g_run of 2.17 nS and a load of 3.65 pF at ota_out, so C_eq is 15.0 fF, and the model gives 46.32 dB at 1 kHz and a corner of 30.66 Hz (modelfit bench, ``signoff sim`` of this revision, extracted core). The channel bench's C_eq, taken from its gain with the same Cin and Cf, is 16.9 fF, so the model's C_eq is about 11 % low and its gain about 0.3 dB high. The load's share of C_eq is the likeliest place for the difference, since the extracted core's wiring at ota_out is counted only through the held .ac run. The step bench on the transistors gave 22.47 Hz at tt (CI run of revision 186b386), so the model's corner lies 36 % above it, outside the 20 % within which the model may carry the high-pass corner's long records. g_run is read with ota_out forced, where the summing nodes' common level floats and moves, and in the running channel the loop holds it, which may be why. This is not resolved, and the model carries no long record yet (open item model).
 
 The model's own transistor tone (benches/model/tone.sp) is one 1 kHz tone of 1 mV through the channel bench's start sequence, read from 0.2 ms to 1.2 ms into record. A 1 mV tone read 45.960 dB at reltol 1e-3 and 45.969 dB at 1e-4, and a 0.3 mV tone 45.975 dB and 45.953 dB, while a 0.1 mV tone read 45.913 dB at 1e-3 (``signoff sim`` at tt, extracted core). At 1 mV the deck therefore runs at 1e-3, in 8.4 minutes against 26.7 minutes at 1e-4, with the gain resolved to about 0.01 dB. One tone reads about 0.1 dB below the ten-tone channel bench's 1 kHz figure (46.07 dB) at the same corner.
 
-CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the high-pass row its figure and the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision). The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, runs at every corner only in ``make model`` (sweeps/model.toml). At about 21 minutes alone at each corner it would add about 60 CPU-minutes to the end of the sign-off, which on this machine would take the whole CI run past its 120 minutes (see Run time on the present machine), so the model_gain row stays open with the figures of ``make model``.
+CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the high-pass row its figure and the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision). The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, runs at every corner only in ``make model`` (sweeps/model.toml). At 33 to 36 minutes alone at each corner it would add about 100 CPU-minutes of single runs to the end of the sign-off, which on this machine would take the whole CI run past its 120 minutes (see Run time on the present machine), so the model_gain row stays open with the figures of ``make model``.
 
 Attempts at missed limits
 -------------------------

@@ -14,7 +14,9 @@ Under the diagram, the core is the input modulator, the cascoded pair with the f
 
 chopctl, the channel's clock control, is synthesisable SystemVerilog (rtl/chopctl.sv) and goes through the stock OpenROAD flow on sky130hd. It takes clk, rst_n and en and makes the gated clock and every sequencing strobe of the channel. Its routed netlist does not drive the channel benches yet, which still take the clock and the controls from the fixture's sources, and the servo still makes its own transfer strobes.
 
-Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (22.5 Hz at tt in the CI run of revision 5678a54, and 30.3 Hz at ss and 36.0 Hz at ff by `make step` on revision 8975790, on the extracted core), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
+Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (22.5 Hz at tt by the step bench on the extracted core in the CI run of revision 5678a54, and 30.3 Hz at ss and 36.0 Hz at ff by `make step` on revision 8975790), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
+
+A real-number SystemVerilog model (model/macuvo.sv) carries the channel's node equations averaged over the chopper, with its parameters from block runs of the same netlists at each corner (scripts/blocks.tcl). In CI it gives the high-pass row its figure at tt. Its agreement with its own 1 kHz tone on the transistors at every corner runs outside CI (`make model`), because on the present machine it would take the whole CI run past its time limit. The datasheet is doc/datasheet.rst.
 
 ## Results
 
@@ -119,7 +121,7 @@ make          # netlists from the schematics, the core's layout and extraction, 
 make check    # tests of the measurement scripts
 ```
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the four configurations (step, core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench at ss and ff), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` and `make settled` on this revision are in `doc/design_notes.rst`. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the three configurations (core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench on the transistors at every corner, from `sweeps/step.toml`, beside the model's corner, and their comparison), `make model` (the model bench at every corner, from `sweeps/model.toml`: every block run, the model and the model's own 1 kHz tone on the transistors), `make datasheet` (the datasheet's tables and curves from a whole sign-off run's folders; it needs gnuplot, from Debian's gnuplot-nox package), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make model` on this revision, and of `make step` and `make settled` on earlier revisions of the same circuit, are in `doc/design_notes.rst`; `make step` was not run on this revision. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -128,14 +130,15 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | xschem/ | leaf cells: chopper, core, frontend, bias, clkgen, servo, ripple_filter |
 | spice/ | the hand-written top level, macuvo |
 | rtl/ | chopctl, the clock control |
+| model/ | the real-number model of the channel and its testbench |
 | flow/ | chopctl's configuration and constraints for the stock OpenROAD flow |
 | layout/ | the Magic scripts that draw the core and make its spread extraction |
-| benches/ | ngspice testbenches, the electrode and control fixture, the channel's bench list and the held benches' list, which both channel configurations include |
-| scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot) |
+| benches/ | ngspice testbenches, the electrode and control fixture, the model's transistor tone, the channel's bench list and the held benches' list, which both channel configurations include |
+| scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot), the model's block runs and runner, and the datasheet's generators |
 | tests/ | tcltest tests of the measurement and report code, its inputs in tests/cases/, chopctl's testbenches in tests/logic/, the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (core, held, macuvo and step), the locked limits and the list of open items |
-| sweeps/ | the configurations of the crossings and of the THD run with 3 sigma offsets, outside CI |
-| doc/ | design review findings, design notes and the layout picture |
+| signoff/ | the sign-off configurations (core, held and macuvo), the locked limits and the list of open items |
+| sweeps/ | the configurations of the runs outside CI: the crossings, the THD run with 3 sigma offsets, the step bench and the model bench |
+| doc/ | the datasheet with its tables and curves, design review findings, design notes and the layout picture |
 
 ## Benches
 
@@ -150,7 +153,9 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | loop | pm_deg, ugf_hz | Middlebrook loop gain at the core output, clock held, at a DC solution |
 | servopower | servo_uw | the servo alone on its own supply with the bias and clock generator, out held 2 mV above vref, average power in each of its three modes; the largest |
 | startup | start_us, iref_ua | supply ramps of 10 us and 1 ms, reference current of the bias |
-| step | f_hp_hz, tau_ms, step_mv | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step, tanh clock edges and KLU; at tt in CI in its own configuration, signoff/step.toml, at ss and ff by `make step` |
+| step | f_hp_hz, tau_ms, step_mv | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step, tanh clock edges and KLU; outside CI, by `make step` at every corner |
+| modelfit | gain_db, f_hp_hz, c_eq_ff, r_sc_mohm, gm_us, g_run_ns | a command bench: block runs of the configured netlists at the corner (each capacitor and resistor alone, the core held for C_out and the summing node's capacitance, the core running for R_sc and gm, the core with the frontend and ota_out forced for g_run), then the real-number model in Icarus: a 0.1 mV tone at 1 kHz from record for the gain, a 0.5 mV step in record for the corner; the servo left out |
+| model | the modelfit figures, transfer_na_per_mv, transistor_gain_db, gain_error_db | the same with the servo's block run (its trim step per transfer, with its sign), and a 1 mV tone at 1 kHz through the transistors from record (reltol 1e-3, tanh clock, KLU), read as the channel bench reads its tones; outside CI, by `make model` |
 | settled | out - vref every 0.25 ms into record | the ripple deck carried to 5 ms, for two mismatch samples at tt by `make settled` |
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
