@@ -247,6 +247,11 @@ The Netlist column is the sign-off tool's label for each figure. It reads schema
 
 .. include:: datasheet_tables.rst
 
+Real-number model
+-----------------
+
+model/macuvo.sv is a real-number SystemVerilog model of the channel, written as its node equations averaged over the chopper and run in Icarus. Its parameters come from block runs of the same netlists at each corner (scripts/blocks.tcl). C_eq and the high-pass corner come out of its equations. Against its own 1 kHz tone of 1 mV on the transistors it reads 0.36 dB, 0.40 dB and 0.34 dB high at tt, ss and ff (``make model`` on revision 6d8452b), within the 0.5 dB of the model_gain row. That bench runs outside CI, because on the machine where CI runs it would take the whole run past its time limit, so the model_gain row stands open in the table above.
+
 Main curves
 -----------
 
@@ -264,22 +269,22 @@ The curves come from the same sign-off run as the table above, all on the extrac
 
    Reference current of the bias for a supply ramp of 10 us and one of 1 ms at tt, start-up bench, clock held high and every control low. The start-up row is the time from the supply reaching 90 % to the current within 5 % of its final value, the worse of the two ramps.
 
-A noise spectrum of the channel's real-number model down to 1 Hz is not built yet, so no noise curve is given.
+The real-number model's noise spectrum down to 1 Hz has not been run, so no noise curve is given. The step bench runs outside CI and has no curve here either.
 
 Known limits
 ------------
 
-Two rows of the specification cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance from one summing node to the other every half period. The kT/C charge that this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit (design review, finding 1), and under 1 aF of switched capacitance would be needed. On the spread extraction the estimate was 1603 uVrms at tt, 1535 uVrms at ss and 1701 uVrms at ff in the CI run of revision 5678a54, and its held-clock part was 2.94 uVrms, 2.97 uVrms and 3.10 uVrms (noise bench of the held configuration). The noise row and the noise efficiency factor therefore stand unmet.
+Two rows of the specification cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance from one summing node to the other every half period. The kT/C charge that this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit (design review, finding 1), and under 1 aF of switched capacitance would be needed. On the spread extraction the estimate was 1603 uVrms at tt, 1535 uVrms at ss and 1701 uVrms at ff in the CI run of revision 6d8452b, and its held-clock part was 2.94 uVrms, 2.97 uVrms and 3.10 uVrms (noise bench of the held configuration). The noise row and the noise efficiency factor therefore stand unmet.
 
-The same switched capacitance shorts the summing nodes at DC. The high-pass corner is therefore set by the OTA's running output resistance and not by the pseudo-resistors, and a corner below 0.5 Hz would need a running DC gain near 136 dB at every corner. The step bench on the extracted core gave 22.5 Hz at tt in the CI run of revision 5678a54, and 30.3 Hz at ss and 36.0 Hz at ff by ``make step`` on revision 8975790. The high-pass row now reads the corner of the real-number model, with its parameters from block runs at each corner, and ``make step`` runs the step bench on the transistors beside it.
+The same switched capacitance shorts the summing nodes at DC. The high-pass corner is therefore set by the OTA's running output resistance and not by the pseudo-resistors, and a corner below 0.5 Hz would need a running DC gain near 136 dB at every corner. The step bench on the extracted core gave 22.5 Hz at tt in the CI run of revision 5678a54, the last that ran it, and 30.3 Hz at ss and 36.0 Hz at ff by ``make step`` on revision 8975790. The high-pass row reads the corner of the real-number model at tt, with its parameters from block runs at that corner, and ``make step`` runs the step bench on the transistors beside it at every corner. The model's corner follows the step bench only loosely (30.2 Hz, 50.7 Hz and 30.9 Hz at tt, ss and ff by ``make model`` on revision 6d8452b), so it does not yet stand in for the transistors' corner.
 
 The servo holds its trim in record, with no integrator, so the output still moves after record starts. The drift row reads this movement 0.05 ms to 0.25 ms into record with nominal devices, and the out_dc row reads the output 0.25 ms into record while it still moves. ``make settled`` carries two mismatch samples to 5 ms, and their output is still moving at the end (design notes, Output level over a longer record). A record servo on chopctl's record_transfer strobe is the planned fix, and it is not built. The servo rows and the drift are resolved only to about 2 % and 1 mV/ms at the configuration's tolerance (design notes, Clock edges and the time step).
 
 On the sign-off tool's own extraction the held-clock benches find no DC operating point at tt and ss, and a wrong one at ff. That extraction gives each shorted dummy switch the whole junction area of its node, and the extra leakage upsets the femtoampere balance at the summing nodes. The noise, phase margin, held operating point and noise efficiency rows of the macuvo configuration therefore give no figure, and the held configuration runs the same benches on the spread extraction, by which the design is judged.
 
-The ripple row was not met at either of its corners in the CI run of revision 5678a54. The chopped offset of the pair into C0 and the servo's switching both reach the output, and the 100 um2 pair was kept for the gain. In the same run a 2 kHz tone of 3 mVpp lifted the output's mid-line by 129.7 mV at ss before it settled, and the element that rectifies the tone has not been located. The THD row is read once the mid-line has settled (design notes, THD once the mid-line has settled).
+The ripple row was not met at either of its corners in the CI run of revision 6d8452b. The chopped offset of the pair into C0 and the servo's switching both reach the output, and the 100 um2 pair was kept for the gain. In the same run a 2 kHz tone of 3 mVpp lifted the output's mid-line by 129.7 mV at ss before it settled, and the element that rectifies the tone has not been located. The THD row is read once the mid-line has settled (design notes, THD once the mid-line has settled).
 
-The following parts are not built yet. chopctl does not drive the channel. The record servo, a supply monitor for the release of rst_n, the layout of every block but the core, and the model's noise spectrum down to 1 Hz do not exist. Every unmet row and every missing part is listed with its reason in the open items (signoff/pending).
+The following parts are not built yet. chopctl does not drive the channel. The record servo, a supply monitor for the release of rst_n and the layout of every block but the core do not exist, and the model's long records (its noise spectrum down to 1 Hz and the settled output level) have not been run. Every unmet row and every missing part is listed with its reason in the open items (signoff/pending).
 
 Test conditions
 ---------------

@@ -20,15 +20,17 @@ A real-number SystemVerilog model (model/macuvo.sv) carries the channel's node e
 
 ## Results
 
-Figures from ngspice on the extracted core. They come from the whole CI run of revision 5678a54 on a clean clone, on the 8-core machine of this revision's work, where CI also runs. That run ended with exit code 0 (SIGNOFF PASS for core and held, SIGNOFF OPEN for macuvo and step, every failed item on the open list) after 121 minutes, a minute over CI's 120 (see Run time below). Its figures equal those of the CI run of revision 186b386 but for the rows read on the ripple deck, which now uses ngspice's KLU solver, and the new rows of the clock control. The Run column names the source of each row:
+Figures from ngspice on the extracted core, and from the real-number model with its parameters from block runs of the same netlists. They come from the whole CI run of revision 6d8452b on a clean clone, on the 8-core machine of this revision's work, where CI also runs. That run ended with exit code 0 (SIGNOFF PASS for core and held, SIGNOFF OPEN for macuvo, every failed item on the open list, the three planted faults of macuvo caught) after 110 minutes (see Run time below). Every figure it shares with the CI run of revision 5678a54 is the same to the last digit, and the model rows are new. The Run column names the source of each row:
 
-- CI: the whole CI run of revision 5678a54, from its run folders; for the high-pass row at ss and ff, `make step` on revision 8975790
+- CI: the whole CI run of revision 6d8452b, from its run folders
+- make model: `make model` on revision 6d8452b (sweeps/model.toml at every corner), outside CI
 
 The Netlist column says which core each figure ran on:
 
-- extracted: signoff's own extraction of the drawn core (capacitance only), with every other block from its schematic (signoff/macuvo.toml and signoff/step.toml)
+- extracted: signoff's own extraction of the drawn core (capacitance only), with every other block from its schematic (signoff/macuvo.toml)
 - spread: Magic's extraction of the same layout with each node's junction area spread over its terminals (signoff/held.toml, see below)
 - schematic: a bench that holds no core (the release element and the servo alone)
+- model: the real-number model in Icarus, with its parameters from block runs of the extracted core and the other blocks' schematics at the same corner; the model against transistors row also runs its own 1 kHz tone on the extracted core
 - RTL and routed: chopctl's SystemVerilog in Icarus, and its netlist from the stock flow on sky130hd (the logic rows are judged once, in the tt column, since no process corner bears on them; the flow times its own slow and fast Liberty corners)
 
 Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and ff at 1.9 V and 70 C with res and cap low. A blank cell is a corner that the row does not name. Rows with samples give |mean| + 3 sigma over 16 mismatch samples with fixed seeds. The noise figure is an estimate from .noise with the clock held, folded around the odd clock harmonics, plus the charge noise of the switched gate capacitance, and it excludes the electrode's own noise.
@@ -44,7 +46,8 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 | Output DC 0.25 ms into record (project row) | within 20 mV | 16.4 mV | 9.5 mV | | extracted | CI | met |
 | Output drift in record, nominal devices (project row) | at most 0.35 mV/ms | 3.37 mV/ms | 8.01 mV/ms | -0.51 mV/ms | extracted | CI | unmet |
 | Output 0.1 ms into record after a restart of chopping (project row) | within 110 mV | 8.0 mV | | | extracted | CI | met |
-| High-pass corner, step in record (project row, signoff/step.toml) | at most 0.5 Hz | 22.47 Hz | 30.27 Hz | 36.00 Hz | extracted | CI at tt; ss and ff by make step on revision 8975790 (pulse clock, sparse solver) | unmet, out of reach at this placement |
+| High-pass corner of the real-number model, parameters from block runs (project row) | at most 0.5 Hz | 30.66 Hz | | | model | CI | unmet, out of reach at this placement |
+| High-pass corner, step bench on the transistors (outside CI) | at most 0.5 Hz | 22.47 Hz | 30.27 Hz | 36.00 Hz | extracted | CI run of revision 186b386 at tt; make step on revision 8975790 at ss and ff | unmet |
 | Servo overshoot, fast acquire, nominal devices (project row) | at most 10 % | 3.34 % | 3.44 % | 5.14 % | extracted | CI | met |
 | Servo overshoot, acquire alone, nominal devices (project row) | at most 10 % | 13.67 % | 9.77 % | 20.65 % | extracted | CI | unmet |
 | Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | no DC solution | 1469 uVrms, 668 mV off vref | extracted | CI | unmet (tool, see below) |
@@ -63,13 +66,14 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 | Clock control, worst slack at the slow Liberty corner, 5 % derate | at least 0 ns | 0.744 ns | | | routed | CI | met |
 | Clock control, worst slack at the fast Liberty corner, 5 % derate | at least 0 ns | 0.172 ns | | | routed | CI | met |
 | Clock control, routing and DRC violations | 0 | 0 | | | routed | CI | met |
-| Model against transistors | | | | | | | not built |
+| Model's own gain at 1 kHz, servo left out (project row) | 46 +/- 1 dB | 46.32 dB | | | model | CI | met |
+| Model against transistors, gain at 1 kHz | at most 0.5 dB | 0.36 dB | 0.40 dB | 0.34 dB | model and extracted | make model | met outside CI, open in CI (not run there) |
 
-The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 129.7 mV with a time constant of 1.23 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt (design notes, Clock edges and the time step). The high-pass figures at ss and ff come from `make step` on revision 8975790 (pulse clock, sparse solver).
+The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 129.7 mV with a time constant of 1.23 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt (design notes, Clock edges and the time step). The step bench's figures at ss and ff come from `make step` on revision 8975790 (pulse clock, sparse solver). The model's corner tracks the step bench only loosely (design notes, Real-number model), and its gain lies 0.34 dB to 0.40 dB above the transistors' own 1 kHz tone.
 
 The extraction that signoff makes of the core gives each shorted dummy switch the whole junction area of its node as well as the device that already carries it, so the summing nodes carry 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The extra leakage upsets the femtoampere balance at the summing nodes, and the two benches that hold the clock find no DC solution at tt and ss and a wrong one at ff. These rows stay open with reasons that start with "tool:". signoff/held.toml runs the same two benches on Magic's extraction of the same layout with each node's area spread over its terminals, and those are the figures the design is judged by. The benches with the clock running are not upset by the leakage and use the sign-off extraction.
 
-signoff/core.toml signs off the core alone and passes (SIGNOFF PASS). DRC gives zero errors with the kit's KLayout deck and with Magic's full rules, LVS matches 67 devices and 15 ports, and the capacitance extraction adds 1578 fF of wiring. Its row is R_sc above. Three planted faults are caught. The start-up device disconnected (tests/faults/startup_open.patch) is caught by the startup row, one broken connection in the layout script (tests/faults/layout_open.patch) by LVS, and chopctl taking en from the first stage of its synchroniser (tests/faults/logic_sync.patch) by the logic bench.
+signoff/core.toml signs off the core alone and passes (SIGNOFF PASS). DRC gives zero errors with the kit's KLayout deck and with Magic's full rules, LVS matches 67 devices and 15 ports, and the capacitance extraction adds 1578 fF of wiring. Its row is R_sc above. Four planted faults are caught. The start-up device disconnected (tests/faults/startup_open.patch) is caught by the startup row, one broken connection in the layout script (tests/faults/layout_open.patch) by LVS, chopctl taking en from the first stage of its synchroniser (tests/faults/logic_sync.patch) by the logic bench, and both feedback capacitors with a multiplier of 2 (tests/faults/model_cf.patch) by the model's own gain at tt.
 
 Only SIGNOFF PASS is signed off. Every row that is not met, and every part of the specification not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -164,26 +168,27 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 
 ## Run time
 
-CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on every core, and step, core and held on one core each beside it. The machine of this revision's work, where CI also runs, has 8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz that share one 8 MB L3 cache. Eight runs at once take about twice as long each as one run alone, so the machine gives about four times the throughput of one run. Every ngspice run has one thread (`num_threads=1` in each configuration's options). Before revision 1fa03bb this ngspice's OpenMP build gave each run two threads, which with a run on every core only contended, and the whole run took 177 minutes (CI run of revision 186b386).
+CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on every core, and core and held on one core each beside it. The machine of this revision's work, where CI also runs, has 8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz that share one 8 MB L3 cache. Eight single-thread runs at once take about 1.65 to 2 times as long each as one run alone, and the throughput still rises up to eight runs at once (design notes, Simulator settings tried for speed). Every ngspice run has one thread (`num_threads=1` in each configuration's options), and .ci/run sets glibc's huge-page tunable for the sign-off.
 
-The whole .ci/run of revision 5678a54 on a clean clone took 121 minutes (7255 s), 120 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo and step SIGNOFF OPEN with every failed item on the open list. That is a minute over CI's 120. The next revision sets glibc's huge-page tunable for the sign-off, which gave the same output to the last digit and ran a short deck 4 % to 7 % faster (hand runs); the whole run was not repeated with it. Wall time of the runs of each bench, read from that run's folders (one thread each, nine to eleven runs sharing the cores for most of the run):
+The whole .ci/run of revision 6d8452b on a clean clone, with an empty HOME and no other run on the machine, took 110 minutes (6605 s), 109 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo SIGNOFF OPEN with every failed item on the open list. The rows' runs ended at 100 minutes, and macuvo's three planted faults took the last 9 minutes, most of it the model fault's block runs. Wall time of the runs of each bench, read from that run's folders (one thread each, eight to ten runs sharing the cores for most of the run):
 
 | Bench | Configuration | Runs | Simulated in each | Tolerance and clock | Wall time per run |
 |---|---|---|---|---|---|
-| channel (tone deck) | macuvo | 3 | 2.4 ms | 1e-4, tanh clock, KLU | 52 to 67 min |
-| ripple | macuvo | 33 | 1.56 ms | 1e-3, pulse clock, KLU | 15 to 19 min |
-| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 24 to 29 min |
-| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 34 min |
-| step | step | 1 | 2 channels, 1.86 ms | 1e-4, tanh clock, KLU | 96 min |
-| noise | macuvo | 3 | .op, .ac and .noise | 1e-4, clock held | under 4 min |
-| noise | held | 3 | .op, .ac and .noise | 1e-4, clock held | under 2 min |
+| channel (tone deck) | macuvo | 3 | 2.4 ms | 1e-4, tanh clock, KLU | 44 to 55 min |
+| ripple | macuvo | 33 | 1.56 ms | 1e-3, pulse clock, KLU | 13 to 15 min |
+| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 22 to 26 min |
+| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 30 min |
+| modelfit | macuvo | 1 | block runs and the model | 1e-4 | 13 min |
+| noise | macuvo | 3 | .op, .ac and .noise | 1e-4, clock held | under 3 min |
+| noise | held | 3 | .op, .ac and .noise | 1e-4, clock held | under 3 min |
 | loop | macuvo | 3 | .ac | 1e-4, clock held | under 2 min |
-| loop | held | 3 | .ac | 1e-4, clock held | under 3 min |
-| startup | macuvo | 3 | two ramps, 1.25 ms | 1e-4 | 2 min |
-| release | macuvo | 3 | 21.25 us | 1e-4 with tighter absolute tolerances | 2 min |
-| servopower | macuvo | 3 | 1.3 ms | 1e-4 | 4 min |
-| core | core | 3 | 161 us | 1e-4 | 5 to 9 min |
+| loop | held | 3 | .ac | 1e-4, clock held | under 2 min |
+| startup | macuvo | 3 | two ramps, 1.25 ms | 1e-4 | 1.2 min |
+| release | macuvo | 3 | 21.25 us | 1e-4 with tighter absolute tolerances | 1.5 min |
+| servopower | macuvo | 3 | 1.3 ms | 1e-4 | 3.5 min |
+| core | core | 3 | 161 us | 1e-4 | 4 to 8 min |
 | logic | macuvo | 1 | Icarus, two testbenches | | under a minute |
-| flow | macuvo | 1 | the stock flow on two cores, then two timing corners | | 2.5 min |
+| flow | macuvo | 1 | the stock flow on two cores, then two timing corners | | 1.9 min |
+| planted faults | macuvo | 5 (startup at three corners, logic, model at tt) | as their benches | as their benches | 9 min together, at the end |
 
-The runs add up to about 1000 minutes. The 33 ripple runs are 55 % of them, and the THD run, which signoff starts after the last ripple sample because its row follows the ripple row in the locked limits, ends the run about 34 minutes later. The tone and step decks stay at 1e-4 because at 1e-3 they moved the gain and the high-pass corner by more than a tenth of their margins (design notes, Simulator settings tried for speed). The run exceeds the 30-minute aim of the specification and the 65 minutes of the bench plan, and reaches CI's 120 minutes on this machine; the ci_time item of the open items carries the figures.
+The runs of the rows add up to about 770 minutes. The 33 ripple runs are 59 % of them, and the THD run, which signoff starts after the last ripple sample because its row follows the ripple row in the locked limits, ends the rows 30 minutes after it starts. The step bench (two channels to 1.86 ms at 1e-4, 96 minutes in the CI run of revision 5678a54) and the model bench with its transistor tone (33 to 36 minutes alone at each corner) run outside CI, in `make step` and `make model`. The tone and step decks stay at 1e-4 because at 1e-3 they moved the gain and the high-pass corner by more than a tenth of their margins (design notes, Simulator settings tried for speed). The run exceeds the 30-minute aim of the specification and the 75 minutes that the plan allows with the model and the clock control; the ci_time item of the open items carries the figures.
