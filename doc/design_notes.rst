@@ -544,7 +544,7 @@ The model's own transistor tone (benches/model/tone.sp) is one 1 kHz tone of 1 m
 
 The model meets model_gain at every corner, with its gain 0.34 dB to 0.40 dB above the transistors'. Its corner tracks the step bench only loosely (1.3 times it at tt, 1.7 times at ss and 0.86 times at ff), so g_run as read with ota_out forced is not yet the running channel's output conductance.
 
-CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the high-pass row its figure and the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision). The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, runs at every corner only in ``make model`` (sweeps/model.toml). At 33 to 36 minutes alone at each corner it would add about 100 CPU-minutes of single runs to the end of the sign-off, which on this machine would take the whole CI run past its 120 minutes (see Run time on the present machine), so the model_gain row stays open with the figures of ``make model``.
+CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the high-pass row its figure and the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision), and the CI run of revision 6d8452b caught the fault. The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, runs at every corner only in ``make model`` (sweeps/model.toml). At 33 to 36 minutes alone at each corner it would add about 100 CPU-minutes of single runs to the end of the sign-off, which on this machine would take the whole CI run, 110 minutes without it, past its 120 minutes (see Run time on the present machine), so the model_gain row stays open with the figures of ``make model``.
 
 Attempts at missed limits
 -------------------------

@@ -122,7 +122,7 @@ On a machine with the tools below, two commands do all the set-up:
 
 ```
 make          # netlists from the schematics, the core's layout and extraction, then the channel bench at tt
-make check    # tests of the measurement scripts
+make check    # tests of the measurement scripts, the model and the datasheet's generators
 ```
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the three configurations (core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench on the transistors at every corner, from `sweeps/step.toml`, beside the model's corner, and their comparison), `make model` (the model bench at every corner, from `sweeps/model.toml`: every block run, the model and the model's own 1 kHz tone on the transistors), `make datasheet` (the datasheet's tables and curves from a whole sign-off run's folders; it needs gnuplot, from Debian's gnuplot-nox package), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make model` on this revision, and of `make step` and `make settled` on earlier revisions of the same circuit, are in `doc/design_notes.rst`; `make step` was not run on this revision. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
@@ -139,7 +139,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | layout/ | the Magic scripts that draw the core and make its spread extraction |
 | benches/ | ngspice testbenches, the electrode and control fixture, the model's transistor tone, the channel's bench list and the held benches' list, which both channel configurations include |
 | scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot), the model's block runs and runner, and the datasheet's generators |
-| tests/ | tcltest tests of the measurement and report code, its inputs in tests/cases/, chopctl's testbenches in tests/logic/, the planted faults in tests/faults/ |
+| tests/ | tcltest tests of the measurement and report code, the model, its block runs and the datasheet's generators, their inputs in tests/cases/, chopctl's testbenches in tests/logic/, the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (core, held and macuvo), the locked limits and the list of open items |
 | sweeps/ | the configurations of the runs outside CI: the crossings, the THD run with 3 sigma offsets, the step bench and the model bench |
 | doc/ | the datasheet with its tables and curves, design review findings, design notes and the layout picture |
