@@ -72,10 +72,7 @@ proc blocks::write_file {path text} {
 }
 
 proc blocks::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [join [measure::read_lines $path] \n]
 }
 
 proc blocks::header_vdd {header} {
@@ -753,11 +750,11 @@ proc blocks::servo_run {folder header netlist output_error trim_p trim_n vdd nam
 
 # every parameter at one corner
 
-proc blocks::measure {folder header netlist} {
+# the capacitors, the core held and running and the pseudo-resistor, which set the model
+# in record; a list of the figures, their notes and the core's trim levels
+proc blocks::record_runs {folder header netlist} {
     variable f_clk
     variable vref
-    variable servo_error
-    variable core_reads
     variable wall
     foreach path [list $header $netlist] {
         if {![file isfile $path]} {
@@ -795,7 +792,18 @@ proc blocks::measure {folder header netlist} {
     simulate $folder core [core_deck $header $netlist]
     set table [series $folder core {charge_across charge_out level_trim_p level_trim_n}]
     set result [dict merge $result [core_figures [core_charges $table core] core]]
-    lassign [core_trim_levels $table core] trim_p trim_n
+    return [list $result $notes [core_trim_levels $table core]]
+}
+
+proc blocks::measure {folder header netlist} {
+    variable servo_error
+    variable core_reads
+    lassign [record_runs $folder $header $netlist] result notes levels
+    lassign $levels trim_p trim_n
+    set folder [file normalize $folder]
+    set header [file normalize $header]
+    set netlist [file normalize $netlist]
+    set vdd [header_vdd $header]
 
     simulate $folder trim [trim_deck $header $netlist]
     set table [series $folder trim charge_out]

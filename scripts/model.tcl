@@ -24,32 +24,11 @@ proc top_level {path} {
 # every block run but the servo's, with the running output conductance from one pair of
 # 225 us halves; the servo holds its trim in record, where both figures are read
 proc record_params {folder header netlist} {
-    file mkdir $folder
-    set folder [file normalize $folder]
-    set header [file normalize $header]
-    set netlist [file normalize $netlist]
-    set vdd [blocks::header_vdd $header]
-    blocks::spice_init $folder
-    set params [blocks::devices $folder $header $netlist]
-
-    set names {supply integ output_admittance input_admittance}
-    foreach node {p1 p2 vbn vbp vcp vcn} {
-        lappend names level_$node
-    }
-    set log [blocks::simulate $folder held [blocks::held_deck $header $netlist] 1]
-    set params [dict merge $params [blocks::held_figures [blocks::log_values $log held $names] $vdd held]]
-
-    set log [blocks::simulate $folder pseudo [blocks::pseudo_deck $header $netlist] 1]
-    dict set params r_pseudo [lindex [blocks::pseudo_figures \
-        [blocks::log_values $log pseudo {rest up down frontend_admittance}] pseudo] 0]
-
-    blocks::simulate $folder core [blocks::core_deck $header $netlist]
-    set table [blocks::series $folder core {charge_across charge_out level_trim_p level_trim_n}]
-    set params [dict merge $params [blocks::core_figures [blocks::core_charges $table core] core]]
-
-    dict set params g_run [blocks::output_run $folder $header $netlist 225e-6]
+    lassign [blocks::record_runs $folder $header $netlist] params notes
+    dict set params g_run [blocks::output_run [file normalize $folder] [file normalize $header] [file normalize $netlist] 225e-6]
     dict set params g_trim 0.0
     dict set params k_transfer 0.0
+    dict set params notes $notes
     return $params
 }
 
@@ -61,23 +40,10 @@ proc transistor_gain_db {folder header netlist} {
     set deck [string map [list \
         ".include header.spice" ".include \"$header\"" \
         ".include cells.spice" ".include \"$netlist\""] $deck]
-    set channel [open [file join $folder tone.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
     file copy -force [file join $::root benches fixture.spice] [file join $folder fixture.spice]
     top_level [file join $folder top.spice]
     blocks::spice_init $folder
-
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b tone.sp > tone.log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        error "transistor tone: ngspice failed ($message), see [file join $folder tone.log]"
-    }
+    blocks::simulate $folder tone $deck
     lassign [measure::columns [file join $folder tone.dat] 3] times source out
     set input [measure::sine_fit $times $source 1e3 1.4e-3 2.4e-3 2]
     set output [measure::sine_fit $times $out 1e3 1.4e-3 2.4e-3 2]
@@ -107,20 +73,14 @@ measure::command "model.tcl fit|agree FOLDER" 2 2 {
     } else {
         set params [blocks::measure [file join $folder blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     }
-    dict set params r_series 10e3
-    dict set params c_dl 1e-9
-    dict set params r_leak 10e6
-    dict set params r_return 10e3
-    dict set params c_load 0.5e-12
+    set params [dict merge $params [modelsim::parameters $params]]
     set channel [open [file join $folder params.txt] w]
     dict for {key value} $params {
         puts $channel "$key $value"
     }
     close $channel
 
-    set load [expr {[dict get $params c0] + [dict get $params c_out] + [dict get $params c1] \
-        + [dict get $params c2] + [dict get $params c_load]}]
-    set c_eq [expr {2.0*$load/([dict get $params gm]*[dict get $params r_sc])}]
+    set c_eq [modelsim::c_eq $params]
     set gain [modelsim::gain_db [file join $folder gain] $params]
     set corner [modelsim::corner_hz [file join $folder corner] $params]
     set figures [list \

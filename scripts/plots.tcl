@@ -22,13 +22,7 @@ proc plots::write {path header rows} {
 }
 
 proc plots::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [join [measure::read_lines $path] \n]
 }
 
 # gain against frequency
