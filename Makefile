@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists layout layout-png channel check signoff gmin step settled crossings thd3sigma clean rtl logic flow datasheet model
+.PHONY: all netlists layout layout-png channel check signoff gmin step settled crossings thd3sigma clean rtl logic flow cosim datasheet model
 
 all: netlists layout channel
 
@@ -23,13 +23,13 @@ build/layout/core.mag: layout/core.tcl
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
 
-channel: netlists layout
+channel: netlists layout cosim
 	signoff sim signoff/macuvo.toml channel --corner tt --out build/channel
 
 check: netlists
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout cosim
 	signoff run -j $$(nproc) signoff/core.toml
 	signoff run -j $$(nproc) signoff/held.toml
 	signoff run -j $$(nproc) signoff/macuvo.toml
@@ -58,9 +58,9 @@ step: netlists layout
 	tclsh scripts/step_compare.tcl build/step/spec/step build/modelfit/spec/modelfit || status=$$?; \
 	exit $$status
 
-# the model against its own 1 kHz tone on the transistors at every corner, outside CI
+# the model against its own 1 kHz tone on the transistors at every corner, as CI runs it
 model: netlists layout
-	signoff sim sweeps/model.toml model --corner tt,ss,ff -j 3 --out build/model
+	signoff sim signoff/macuvo.toml model --corner tt,ss,ff -j 3 --out build/model
 
 # two mismatch samples of the ripple deck at tt carried to 5 ms
 settled: netlists layout
@@ -97,6 +97,14 @@ logic:
 # the stock flow from scratch on two cores, about 1.5 minutes
 flow:
 	signoff sim signoff/macuvo.toml flow --corner tt --out build/flowsim
+
+# chopctl's routed netlist with the kit's cell models, as the image that the channel
+# bench runs through d_cosim
+cosim: build/cosim/chopctl.vvp
+
+build/cosim/chopctl.vvp: rtl/chopctl.sv flow/chopctl/config.mk flow/chopctl/constraint.sdc benches/chopctl_cosim.v scripts/cosim.tcl
+	signoff sim signoff/macuvo.toml flow --corner tt --out build/flowsim
+	tclsh scripts/cosim.tcl build/flowsim $@
 
 # the datasheet's tables and curves from a whole sign-off run; gnuplot from Debian's packages
 RUNS ?= build/signoff

@@ -13,7 +13,7 @@ xclkgen vdd 0 clk p1 p1b p2 p2b clkgen
 xbias vdd 0 vbn vbp vcp vcn bias
 
 * the servo held in settle clears its integrator, so its trim pair splits the tail evenly
-xservo vdd 0 vref vref vdd 0 0 p1 p1b p2 p2b vbn vbp trim_p trim_n servo
+xservo vdd 0 vref vref vdd 0 0 0 p1 p1b p2 p2b vbn vbp trim_p trim_n servo
 
 * summing nodes 1 mV apart about vref, reversed at 90 us
 vsum_p sum_p 0 pwl(0 0.9005 90u 0.9005 90.005u 0.8995)

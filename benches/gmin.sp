@@ -5,10 +5,10 @@ Macuvo DC levels against a further decade of gmin, clock held
 .param vdd=1.9
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive_held
+xdrive vdd vref clk settle release acquire transfer drive_held
 vsrc src 0 0.9
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle release acquire out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire transfer out macuvo
 cload out 0 0.5p
 
 .control

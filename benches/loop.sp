@@ -5,7 +5,7 @@ Macuvo loop gain at ota_out with the capacitor network and filter load, clock he
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive_held
+xdrive vdd vref clk settle release acquire transfer drive_held
 vsrc src 0 0.9
 xelectrode src inp vref inn electrode
 cload out 0 0.5p
@@ -13,16 +13,16 @@ cload out 0 0.5p
 * the channel wired as in macuvo, opened at the core output by a 1 mohm probe resistor;
 * a zero-volt source there gives ngspice no DC solution, so the voltage is injected as
 * its Norton equivalent, a current across the resistor
-.subckt opened vdd vss inp inn vref clk settle release acquire out ota_core ota_out
+.subckt opened vdd vss inp inn vref clk settle release acquire transfer out ota_core ota_out
 xbias vdd vss vbn vbp vcp vcn bias
 xclkgen vdd vss clk p1 p1b p2 p2b clkgen
 xfrontend vdd vss inp inn vref ota_out sum_p sum_n settle release p1 p1b p2 p2b vbn vbp frontend
 xcore vdd vss sum_p sum_n ota_core p1 p1b p2 p2b vbn vbp vcp vcn trim_p trim_n core
-xservo vdd vss out vref settle release acquire p1 p1b p2 p2b vbn vbp trim_p trim_n servo
+xservo vdd vss out vref settle release acquire transfer p1 p1b p2 p2b vbn vbp trim_p trim_n servo
 xfilter vss ota_out out ripple_filter
 rprobe ota_core ota_out 1m
 .ends opened
-xopened vdd 0 inp inn vref clk settle release acquire out ota_core ota_out opened
+xopened vdd 0 inp inn vref clk settle release acquire transfer out ota_core ota_out opened
 
 * voltage and current injection after Middlebrook
 ivoltage ota_out ota_core dc 0 ac 0

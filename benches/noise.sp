@@ -5,10 +5,10 @@ Macuvo input-referred noise estimate, clock held
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive_held
+xdrive vdd vref clk settle release acquire transfer drive_held
 vsrc src 0 dc 0.9 ac 1
 xelectrode src inp vref inn electrode noisy=0
-xdut vdd 0 inp inn vref clk settle release acquire out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire transfer out macuvo
 cload out 0 0.5p
 
 .control

@@ -14,10 +14,10 @@ Macuvo ripple, output level and supply power in record after a restart, zero inp
 * phase 1 held with settle high for 20 periods, as in reset, then the start sequence;
 * record from 1.3 ms
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive held=100u
+xdrive vdd vref clk settle release acquire transfer drive held=100u
 vsrc src 0 0.9
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle release acquire out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire transfer out macuvo
 cload out 0 0.5p
 
 .save v(out) v(vref) v(vdd) i(vdd)

@@ -10,10 +10,10 @@ Macuvo servo through the start sequence after a restart, output level in record,
 * the ripple deck's start at the configuration's reltol of 1e-4, which the servo's
 * overshoot and the drift in record need
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive held=100u
+xdrive vdd vref clk settle release acquire transfer drive held=100u
 vsrc src 0 0.9
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle release acquire out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire transfer out macuvo
 cload out 0 0.5p
 
 .save v(out) v(vref) v(vdd) i(vdd)

@@ -9,7 +9,7 @@ Macuvo servo supply power in each of its modes, the servo alone on its own suppl
 
 vdd vdd 0 {vdd}
 vdd_servo vdd_servo 0 {vdd}
-xdrive vdd vref clk settle release acquire drive
+xdrive vdd vref clk settle release acquire transfer drive
 xclkgen vdd 0 clk p1 p1b p2 p2b clkgen
 xbias vdd 0 vbn vbp vcp vcn bias
 
@@ -18,7 +18,7 @@ xbias vdd 0 vbn vbp vcp vcn bias
 vout out vref 2m
 vtrim_p trim_p 0 0.3
 vtrim_n trim_n 0 0.3
-xservo vdd_servo 0 out vref settle release acquire p1 p1b p2 p2b vbn vbp trim_p trim_n servo
+xservo vdd_servo 0 out vref settle release acquire transfer p1 p1b p2 p2b vbn vbp trim_p trim_n servo
 
 .save v(vdd_servo) i(vdd_servo)
 .tran 0.1u 1.3m 0 0.1u

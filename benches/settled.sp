@@ -8,10 +8,10 @@ Macuvo output level over a longer record after a restart, zero input
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive held=100u
+xdrive vdd vref clk settle release acquire transfer drive held=100u
 vsrc src 0 0.9
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle release acquire out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire transfer out macuvo
 cload out 0 0.5p
 
 .save v(out) v(vref)

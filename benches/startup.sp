@@ -13,12 +13,12 @@ vsrc src 0 0.9
 
 rclk_fast vdd_fast clk_fast 1k
 xelectrode_fast src inp_fast vref inn_fast electrode
-xfast vdd_fast 0 inp_fast inn_fast vref clk_fast 0 0 0 out_fast macuvo
+xfast vdd_fast 0 inp_fast inn_fast vref clk_fast 0 0 0 0 out_fast macuvo
 cload_fast out_fast 0 0.5p
 
 rclk_slow vdd_slow clk_slow 1k
 xelectrode_slow src inp_slow vref inn_slow electrode
-xslow vdd_slow 0 inp_slow inn_slow vref clk_slow 0 0 0 out_slow macuvo
+xslow vdd_slow 0 inp_slow inn_slow vref clk_slow 0 0 0 0 out_slow macuvo
 cload_slow out_slow 0 0.5p
 
 .save v(vdd_fast) v(vdd_slow) @m.xfast.xbias.xmnb.msky130_fd_pr__nfet_01v8[id] @m.xslow.xbias.xmnb.msky130_fd_pr__nfet_01v8[id]

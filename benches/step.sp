@@ -8,15 +8,15 @@ Macuvo high-pass corner from a 0.5 mV input step in record
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive_tanh
+xdrive vdd vref clk settle release acquire transfer drive_tanh
 vsrc src 0 pwl(0 0.9 1250u 0.9 1250.01u 0.9005)
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle release acquire out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire transfer out macuvo
 cload out 0 0.5p
 
 * the one place where an idle copy is subtracted: it carries the same hand-off from
 * acquire to record, which would otherwise read as part of the decay
-xidle vdd vref clk settle release acquire out_idle idle_channel
+xidle vdd vref clk settle release acquire transfer out_idle idle_channel
 
 .save v(out) v(out_idle) v(vref)
 .tran 0.2u 1.86m 0 0.2u

@@ -11,10 +11,10 @@ Macuvo distortion for 3 mVpp at 2 kHz from the start of record
 .param vdd=1.7
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive_tanh
+xdrive vdd vref clk settle release acquire transfer drive_tanh
 vsrc src 0 dc 0.9 sin(0.9 1.5m 2k 1200u)
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle release acquire out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire transfer out macuvo
 cload out 0 0.5p
 
 * the tone lifts the output's mid-line by about 0.13 V with a time constant near 1.2 ms,

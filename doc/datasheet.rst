@@ -20,7 +20,7 @@ The core is the input modulator, the cascoded pair with the folded cascode and i
 
    Layout of the core, drawn by layout/core.tcl from the kit's device generators.
 
-The channel's clock and controls are meant to come from chopctl, a synthesisable clock control on sky130hd (see Clock control). Its routed netlist does not drive the channel yet. Every bench of the channel takes the clock, settle, release and acquire from the fixture's sources, each behind 1 kOhm with real edges, and the servo still makes its own transfer strobes with a divide-by-four counter.
+The channel's clock and controls come from chopctl, a synthesisable clock control on sky130hd (see Clock control). Its routed netlist drives the channel bench, which gives the gain and bandwidth rows, at every corner. The other benches take the clock and the controls from the fixture's sources with chopctl's timing, each behind 1 kOhm with real edges.
 
 Ports
 -----
@@ -58,11 +58,14 @@ The channel's subcircuit, macuvo, has these ports.
    * - acquire
      - input
      - While high, runs the servo. It runs fast while release is also high and slower against the record plant while release is low. While low, the servo holds its trim.
+   * - transfer
+     - input
+     - the servo's transfer strobe from chopctl. A latch open in phase 1 holds it, and the servo transfers in phase 2 of each period that it marks while acquire is high.
    * - out
      - output
      - filter output, drives 0.5 pF
 
-The channel has no reset or enable input. rst_n and en are inputs of chopctl, which is not yet connected to the channel.
+The channel has no reset or enable input. rst_n and en are inputs of chopctl.
 
 Operating conditions
 --------------------
@@ -172,7 +175,7 @@ Periods are counted as chopctl counts them, from the first rising edge of clk at
      - low
      - none, trim held
 
-In the benches each control reaches the channel through 1 kOhm with 5 ns edges. The servo's transfers are made by its own counter today. chopctl makes the same strobes (transfer), and one more for a record servo (record_transfer) that is not built.
+In the channel bench each strobe reaches the channel from chopctl through 1 kOhm with 4 ns edges, and chopping starts 111.25 us after the bench begins (rst_n is released at 1 us), so its record starts at 1.31125 ms. In the other benches the fixture's sources make the same strobes through 1 kOhm with 5 ns edges. chopctl also makes a strobe for a record servo (record_transfer) that is not built.
 
 Clock control
 -------------
@@ -221,7 +224,7 @@ While rst_n is low, settle is high, every other strobe is low and the clock gate
 
 When the synchronised en rises, the counter starts at period 0 and the start sequence of the previous section follows. When it falls, the counter returns to 0, settle rises and every other strobe falls at the next rising edge of clk, and the clock gate closes. Raising en again repeats the whole start sequence, with its 20 held periods. The gate's enable moves on the falling edge of clk and passes a latch that is open only while clk is high, so a low phase of clk_gated is always passed or held whole, and a stopped clock stays high. In record the counter wraps within its record group, so record_transfer repeats every RECORD_PERIODS periods for as long as en stays high.
 
-The strobes change one register delay after clk rises, which can be before the clock-phase driver has ended phase 2. When the servo takes transfer from chopctl, its transfer switches must stay gated by phase 2. This timing was not simulated at transistor level.
+The strobes change one register delay after clk rises, which can be before the clock-phase driver has ended phase 2. The servo therefore latches transfer while phase 1 is high, so the strobe holds still through phase 2. Without the latch, every strobe's rise closed the transfer switches for about 11 ns at the tail of the previous phase 2. The flow's vectorless estimate of chopctl's power at the typical Liberty corner, with every net toggling once in ten periods, is given with the flow's rows below, beside the channel's supply power.
 
 Electrical characteristics
 --------------------------

@@ -52,6 +52,8 @@ module macuvo_model #(
     // release is a Verilog keyword
     input  logic release_on,
     input  logic acquire,
+    // the servo's transfer strobe, as chopctl makes it
+    input  logic transfer,
     input  real  src,
     output real  ota_out,
     output real  out,
@@ -104,8 +106,8 @@ module macuvo_model #(
     logic settle_before;
     logic release_before;
     logic acquire_before;
+    logic transfer_before;
 
-    int alone_periods;
     int noise_seed;
     logic running;
 
@@ -283,7 +285,6 @@ module macuvo_model #(
         v_integ = vref;
         integ_anchor = vref;
         noise_seed = seed;
-        alone_periods = 0;
         running = 1'b0;
         ota_out = vref;
         out = vref;
@@ -300,14 +301,8 @@ module macuvo_model #(
             v_integ = integ_anchor - c_p/c_i*out;
 
         // servo transfers, against the controls held up to this clock edge
-        if (running && clk && !clk_before && acquire_before && !settle_before) begin
-            if (!release_before)
-                alone_periods = alone_periods + 1;
-            if (release_before || alone_periods % 4 == 0)
-                v_integ = v_integ - c_s/c_i*(out - vref);
-        end
-        if (!acquire || release_on)
-            alone_periods = 0;
+        if (running && clk && !clk_before && acquire_before && transfer_before && !settle_before)
+            v_integ = v_integ - c_s/c_i*(out - vref);
         if (settle)
             v_integ = vref;
         i_trim = servo_sign*g_trim*(v_integ - vref);
@@ -327,6 +322,7 @@ module macuvo_model #(
         settle_before = settle;
         release_before = release_on;
         acquire_before = acquire;
+        transfer_before = transfer;
         running = 1'b1;
     end
 

@@ -17,6 +17,7 @@ module macuvo_tb;
     logic settle;
     logic release_on;
     logic acquire;
+    logic transfer;
     real src;
     real ota_out;
     real out;
@@ -69,6 +70,7 @@ module macuvo_tb;
         int every;
         real t;
         real periods;
+        int period;
 
         if (!$value$plusargs("table=%s", path))
             $fatal(1, "no +table=PATH given");
@@ -92,6 +94,8 @@ module macuvo_tb;
             settle = periods < SETTLE_END;
             release_on = periods >= SETTLE_END && periods < RELEASE_END;
             acquire = periods >= ACQUIRE_START && periods < RECORD_START;
+            period = $rtoi($floor(periods));
+            transfer = acquire && (periods < RELEASE_END + 1.0 || (period - $rtoi(RELEASE_END)) % 4 == 0);
             src = source_at(t);
 
             #(0.5e9*dt) tick = 1'b1;

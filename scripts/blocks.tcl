@@ -208,7 +208,7 @@ proc blocks::clock_held {} {
 }
 
 proc blocks::servo_in_settle {} {
-    return "xservo vdd 0 vref vref vdd 0 0 p1 p1b p2 p2b vbn vbp trim_p trim_n servo\n"
+    return "xservo vdd 0 vref vref vdd 0 0 0 p1 p1b p2 p2b vbn vbp trim_p trim_n servo\n"
 }
 
 proc blocks::core_line {} {
@@ -394,7 +394,7 @@ proc blocks::held_deck {header netlist} {
     variable ac_frequency
     set deck [preamble "core with the clock held in phase 1" $header $netlist]
     append deck [supplies] [clock_held]
-    append deck "xservo vdd 0 vref vref 0 0 0 p1 p1b p2 p2b vbn vbp trim_p trim_n servo\n"
+    append deck "xservo vdd 0 vref vref 0 0 0 0 p1 p1b p2 p2b vbn vbp trim_p trim_n servo\n"
     append deck "vsum_p sum_p 0 dc $vref ac 0\nvsum_n sum_n 0 dc $vref ac 0\nvout ota_out 0 dc $vref ac 0\n"
     append deck [core_line]
     append deck ".control\nop\n"
@@ -641,14 +641,18 @@ proc blocks::settled_output {folder header netlist} {
 
 proc blocks::servo_deck {header netlist output_error trim_p trim_n run} {
     variable vref
+    variable f_clk
+    set period [expr {1.0/$f_clk}]
     set out [expr {$vref + $output_error}]
     set deck [preamble "servo transfers, acquire alone" $header $netlist]
     append deck ".option klu\n" [supplies] [clock_running]
     append deck "vsettle settle_s 0 pwl(0 {vdd} 50u {vdd} 50.005u 0)\nrsettle settle_s settle 1k\n"
     append deck "vacquire acquire_s 0 pwl(0 0 50u 0 50.005u {vdd})\nracquire acquire_s acquire 1k\n"
+    append deck "vtransfer transfer_s 0 pulse(0 {vdd} 50u 5n 5n [seconds [expr {$period - 5e-9}]] [seconds [expr {4*$period}]])\n"
+    append deck "rtransfer transfer_s transfer 1k\n"
     append deck "vrelease release 0 0\nvout out 0 $out\n"
     append deck "vtrim_p trim_p 0 $trim_p\nvtrim_n trim_n 0 $trim_n\n"
-    append deck "xservo vdd 0 out vref settle release acquire p1 p1b p2 p2b vbn vbp trim_p trim_n servo\n"
+    append deck "xservo vdd 0 out vref settle release acquire transfer p1 p1b p2 p2b vbn vbp trim_p trim_n servo\n"
     append deck ".save i(vtrim_p) i(vtrim_n) v(xservo.transfer)\n.tran 10n 250u\n"
     append deck ".control\nrun\n" [written $run {trim transfer} {{i(vtrim_p) - i(vtrim_n)} v(xservo.transfer)}]
     append deck ".endc\n.end\n"

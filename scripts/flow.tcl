@@ -50,5 +50,22 @@ measure::command "flow.tcl FOLDER" 1 1 {
         lappend violations $count
     }
     lappend figures violations [measure::worst max $violations]
+
+    # power at the typical corner, for the datasheet
+    set log [file join $folder power_typical.log]
+    if {[catch {
+        exec env CHOPCTL_RESULTS=$results \
+            CHOPCTL_LIBERTY=[file join $libraries sky130_fd_sc_hd__tt_025C_1v80.lib] \
+            openroad -no_init -exit [file join $::root scripts flow_power.tcl] > $log 2>@1
+    }]} {
+        error "openroad failed on the power estimate, see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> total] || ![string is double -strict $total]} {
+        error "$log: no total power"
+    }
+    lappend figures power_tt_uw [expr {$total*1e6}]
     return $figures
 }

@@ -200,7 +200,7 @@ test model-corner-3 {halving the time step moves the corner by under 1 %} -body 
 
 # servo
 
-test model-servo-1 {with acquire alone the servo transfers every fourth period from the fourth} -body {
+test model-servo-1 {after the step at period 162 the servo transfers at the edges that end chopctl's strobed periods 164, 168 and on} -body {
     set table [servo_run 1]
     set plate [expr {[dict get $typical c_p]/[dict get $typical c_i]}]
     set transfers {}
@@ -214,7 +214,7 @@ test model-servo-1 {with acquire alone the servo transfers every fourth period f
         set previous $held
     }
     set expected {}
-    for {set period 164} {$period <= 240} {incr period 4} {
+    for {set period 165} {$period <= 237} {incr period 4} {
         lappend expected $period
     }
     expr {$transfers eq $expected ? "ok" : "transfers at $transfers"}

@@ -11,14 +11,15 @@ C {ipin.sym} -600 -310 0 0 {name=p_vref lab=vref}
 C {ipin.sym} -600 -280 0 0 {name=p_settle lab=settle}
 C {ipin.sym} -600 -250 0 0 {name=p_release lab=release}
 C {ipin.sym} -600 -220 0 0 {name=p_acquire lab=acquire}
-C {ipin.sym} -600 -190 0 0 {name=p_p1 lab=p1}
-C {ipin.sym} -600 -160 0 0 {name=p_p1b lab=p1b}
-C {ipin.sym} -600 -130 0 0 {name=p_p2 lab=p2}
-C {ipin.sym} -600 -100 0 0 {name=p_p2b lab=p2b}
-C {ipin.sym} -600 -70 0 0 {name=p_vbn lab=vbn}
-C {ipin.sym} -600 -40 0 0 {name=p_vbp lab=vbp}
-C {opin.sym} -600 -10 0 0 {name=p_trim_p lab=trim_p}
-C {opin.sym} -600 20 0 0 {name=p_trim_n lab=trim_n}
+C {ipin.sym} -600 -190 0 0 {name=p_strobe lab=strobe}
+C {ipin.sym} -600 -160 0 0 {name=p_p1 lab=p1}
+C {ipin.sym} -600 -130 0 0 {name=p_p1b lab=p1b}
+C {ipin.sym} -600 -100 0 0 {name=p_p2 lab=p2}
+C {ipin.sym} -600 -70 0 0 {name=p_p2b lab=p2b}
+C {ipin.sym} -600 -40 0 0 {name=p_vbn lab=vbn}
+C {ipin.sym} -600 -10 0 0 {name=p_vbp lab=vbp}
+C {opin.sym} -600 20 0 0 {name=p_trim_p lab=trim_p}
+C {opin.sym} -600 50 0 0 {name=p_trim_n lab=trim_n}
 T {mode gating} -300 -500 0 0 0.30 0.30 {}
 T {reset stays on in record so the sampling plates sit at vref} -60 -280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPrsta
@@ -165,7 +166,7 @@ C {lab_pin.sym} 830 -250 0 0 {name=l30 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 870 -220 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 870 -250 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {minimum logic} 790 -205 0 0 0.15 0.15 {}
-T {transfer every period with release high, every fourth period without} -60 -180 0 0 0.15 0.15 {}
+T {transfer in the second phase of each period that the strobe marks} -60 -180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1150 -400 0 0 {name=MPxfera
 W=0.84
 L=0.15
@@ -216,7 +217,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1670 -430 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1630 -400 0 0 {name=l42 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1630 -400 0 0 {name=l42 sig_type=std_logic lab=strobe_held}
 C {lab_pin.sym} 1670 -370 0 1 {name=l43 sig_type=std_logic lab=transfer_b}
 C {lab_pin.sym} 1670 -400 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {minimum logic} 1590 -355 0 0 0.15 0.15 {}
@@ -270,7 +271,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1670 -280 0 1 {name=l53 sig_type=std_logic lab=xfer_stack2}
-C {lab_pin.sym} 1630 -250 0 0 {name=l54 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1630 -250 0 0 {name=l54 sig_type=std_logic lab=strobe_held}
 C {lab_pin.sym} 1670 -220 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1670 -250 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {minimum logic} 1590 -205 0 0 0.15 0.15 {}
@@ -310,114 +311,6 @@ C {lab_pin.sym} 1930 -250 0 0 {name=l62 sig_type=std_logic lab=transfer_b}
 C {lab_pin.sym} 1970 -220 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1970 -250 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {minimum logic} 1890 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2250 -400 0 0 {name=MPena
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2270 -430 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2230 -400 0 0 {name=l66 sig_type=std_logic lab=release}
-C {lab_pin.sym} 2270 -370 0 1 {name=l67 sig_type=std_logic lab=en_stack}
-C {lab_pin.sym} 2270 -400 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {minimum logic} 2190 -355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=MPenb
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2520 -430 0 1 {name=l69 sig_type=std_logic lab=en_stack}
-C {lab_pin.sym} 2480 -400 0 0 {name=l70 sig_type=std_logic lab=tick}
-C {lab_pin.sym} 2520 -370 0 1 {name=l71 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 2520 -400 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {minimum logic} 2440 -355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 -250 0 0 {name=MNena
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2270 -280 0 1 {name=l73 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 2230 -250 0 0 {name=l74 sig_type=std_logic lab=release}
-C {lab_pin.sym} 2270 -220 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2270 -250 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {minimum logic} 2190 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -250 0 0 {name=MNenb
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2520 -280 0 1 {name=l77 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 2480 -250 0 0 {name=l78 sig_type=std_logic lab=tick}
-C {lab_pin.sym} 2520 -220 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 -250 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {minimum logic} 2440 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPeninv
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2820 -430 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2780 -400 0 0 {name=l82 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 2820 -370 0 1 {name=l83 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2820 -400 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {minimum logic} 2740 -355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MNeninv
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2820 -280 0 1 {name=l85 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2780 -250 0 0 {name=l86 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 2820 -220 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820 -250 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {minimum logic} 2740 -205 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -400 0 0 {name=MPacqinv
 W=0.84
 L=0.15
@@ -490,513 +383,6 @@ C {lab_pin.sym} 3380 -250 0 0 {name=l102 sig_type=std_logic lab=settle}
 C {lab_pin.sym} 3420 -220 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3420 -250 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {minimum logic} 3340 -205 0 0 0.15 0.15 {}
-T {divide by four} -300 -1000 0 0 0.30 0.30 {}
-T {johnson counter on the two phases, held at zero outside acquire so no node floats} -60 -980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1400 0 0 {name=MPjfba
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 -1430 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 -1400 0 0 {name=l106 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 20 -1370 0 1 {name=l107 sig_type=std_logic lab=jfb_stack}
-C {lab_pin.sym} 20 -1400 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {minimum logic} -60 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -1400 0 0 {name=MPjfbb
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 270 -1430 0 1 {name=l109 sig_type=std_logic lab=jfb_stack}
-C {lab_pin.sym} 230 -1400 0 0 {name=l110 sig_type=std_logic lab=acquire_b}
-C {lab_pin.sym} 270 -1370 0 1 {name=l111 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 270 -1400 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {minimum logic} 190 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1250 0 0 {name=MNjfba
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 -1280 0 1 {name=l113 sig_type=std_logic lab=d0}
-C {lab_pin.sym} -20 -1250 0 0 {name=l114 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 20 -1220 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -1250 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {minimum logic} -60 -1205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -1250 0 0 {name=MNjfbb
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 270 -1280 0 1 {name=l117 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 230 -1250 0 0 {name=l118 sig_type=std_logic lab=acquire_b}
-C {lab_pin.sym} 270 -1220 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 270 -1250 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {minimum logic} 190 -1205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1400 0 0 {name=MNjm0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 620 -1430 0 1 {name=l121 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 580 -1400 0 0 {name=l122 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 620 -1370 0 1 {name=l123 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 620 -1400 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {minimum logic} 540 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -1400 0 0 {name=MPjm0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 870 -1430 0 1 {name=l125 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 830 -1400 0 0 {name=l126 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 870 -1370 0 1 {name=l127 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 870 -1400 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {minimum logic} 790 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 -1400 0 0 {name=MPji0
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1170 -1430 0 1 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1130 -1400 0 0 {name=l130 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 1170 -1370 0 1 {name=l131 sig_type=std_logic lab=ab0}
-C {lab_pin.sym} 1170 -1400 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {minimum logic} 1090 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1150 -1250 0 0 {name=MNji0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1170 -1280 0 1 {name=l133 sig_type=std_logic lab=ab0}
-C {lab_pin.sym} 1130 -1250 0 0 {name=l134 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 1170 -1220 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1170 -1250 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {minimum logic} 1090 -1205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -1400 0 0 {name=MNjs0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1470 -1430 0 1 {name=l137 sig_type=std_logic lab=ab0}
-C {lab_pin.sym} 1430 -1400 0 0 {name=l138 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1470 -1370 0 1 {name=l139 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 1470 -1400 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {minimum logic} 1390 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1400 0 0 {name=MPjs0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1720 -1430 0 1 {name=l141 sig_type=std_logic lab=ab0}
-C {lab_pin.sym} 1680 -1400 0 0 {name=l142 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 1720 -1370 0 1 {name=l143 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 1720 -1400 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {minimum logic} 1640 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1700 0 0 {name=MPjo0
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1720 -1730 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 -1700 0 0 {name=l146 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 1720 -1670 0 1 {name=l147 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1720 -1700 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {minimum logic} 1640 -1655 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -1550 0 0 {name=MNjo0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1720 -1580 0 1 {name=l149 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1680 -1550 0 0 {name=l150 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 1720 -1520 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 -1550 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {minimum logic} 1640 -1505 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 -1700 0 0 {name=MPjh0
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1170 -1730 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1130 -1700 0 0 {name=l154 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 1170 -1670 0 1 {name=l155 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 1170 -1700 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {holds the second-phase node} 1090 -1655 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -1400 0 0 {name=MNjm1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1920 -1430 0 1 {name=l157 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 1880 -1400 0 0 {name=l158 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1920 -1370 0 1 {name=l159 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 1920 -1400 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {minimum logic} 1840 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2150 -1400 0 0 {name=MPjm1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2170 -1430 0 1 {name=l161 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 2130 -1400 0 0 {name=l162 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 2170 -1370 0 1 {name=l163 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 2170 -1400 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {minimum logic} 2090 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2450 -1400 0 0 {name=MPji1
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2470 -1430 0 1 {name=l165 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2430 -1400 0 0 {name=l166 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 2470 -1370 0 1 {name=l167 sig_type=std_logic lab=ab1}
-C {lab_pin.sym} 2470 -1400 0 1 {name=l168 sig_type=std_logic lab=vdd}
-T {minimum logic} 2390 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2450 -1250 0 0 {name=MNji1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2470 -1280 0 1 {name=l169 sig_type=std_logic lab=ab1}
-C {lab_pin.sym} 2430 -1250 0 0 {name=l170 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 2470 -1220 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2470 -1250 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {minimum logic} 2390 -1205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2750 -1400 0 0 {name=MNjs1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2770 -1430 0 1 {name=l173 sig_type=std_logic lab=ab1}
-C {lab_pin.sym} 2730 -1400 0 0 {name=l174 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 2770 -1370 0 1 {name=l175 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 2770 -1400 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {minimum logic} 2690 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -1400 0 0 {name=MPjs1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 3020 -1430 0 1 {name=l177 sig_type=std_logic lab=ab1}
-C {lab_pin.sym} 2980 -1400 0 0 {name=l178 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 3020 -1370 0 1 {name=l179 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 3020 -1400 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {minimum logic} 2940 -1355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -1700 0 0 {name=MPjo1
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 3020 -1730 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2980 -1700 0 0 {name=l182 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 3020 -1670 0 1 {name=l183 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 3020 -1700 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {minimum logic} 2940 -1655 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -1550 0 0 {name=MNjo1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 3020 -1580 0 1 {name=l185 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 2980 -1550 0 0 {name=l186 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 3020 -1520 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 -1550 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {minimum logic} 2940 -1505 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2450 -1700 0 0 {name=MPjh1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2470 -1730 0 1 {name=l189 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2430 -1700 0 0 {name=l190 sig_type=std_logic lab=acquire}
-C {lab_pin.sym} 2470 -1670 0 1 {name=l191 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 2470 -1700 0 1 {name=l192 sig_type=std_logic lab=vdd}
-T {holds the second-phase node} 2390 -1655 0 0 0.15 0.15 {}
-T {state 10 read from the first-phase nodes, steady through the second phase} -60 -1100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1750 0 0 {name=MPticka
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 -1780 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 -1750 0 0 {name=l194 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 20 -1720 0 1 {name=l195 sig_type=std_logic lab=tick_b}
-C {lab_pin.sym} 20 -1750 0 1 {name=l196 sig_type=std_logic lab=vdd}
-T {minimum logic} -60 -1705 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -1750 0 0 {name=MPtickb
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 270 -1780 0 1 {name=l197 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 230 -1750 0 0 {name=l198 sig_type=std_logic lab=ab1}
-C {lab_pin.sym} 270 -1720 0 1 {name=l199 sig_type=std_logic lab=tick_b}
-C {lab_pin.sym} 270 -1750 0 1 {name=l200 sig_type=std_logic lab=vdd}
-T {minimum logic} 190 -1705 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1600 0 0 {name=MNticka
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 -1630 0 1 {name=l201 sig_type=std_logic lab=tick_b}
-C {lab_pin.sym} -20 -1600 0 0 {name=l202 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 20 -1570 0 1 {name=l203 sig_type=std_logic lab=tick_stack}
-C {lab_pin.sym} 20 -1600 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {minimum logic} -60 -1555 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -1600 0 0 {name=MNtickb
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 270 -1630 0 1 {name=l205 sig_type=std_logic lab=tick_stack}
-C {lab_pin.sym} 230 -1600 0 0 {name=l206 sig_type=std_logic lab=ab1}
-C {lab_pin.sym} 270 -1570 0 1 {name=l207 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 270 -1600 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {minimum logic} 190 -1555 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -1750 0 0 {name=MPtickinv
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 570 -1780 0 1 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 530 -1750 0 0 {name=l210 sig_type=std_logic lab=tick_b}
-C {lab_pin.sym} 570 -1720 0 1 {name=l211 sig_type=std_logic lab=tick}
-C {lab_pin.sym} 570 -1750 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {minimum logic} 490 -1705 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 -1600 0 0 {name=MNtickinv
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 570 -1630 0 1 {name=l213 sig_type=std_logic lab=tick}
-C {lab_pin.sym} 530 -1600 0 0 {name=l214 sig_type=std_logic lab=tick_b}
-C {lab_pin.sym} 570 -1570 0 1 {name=l215 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 570 -1600 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {minimum logic} 490 -1555 0 0 0.15 0.15 {}
 T {input switches} -300 0 0 0 0.30 0.30 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=MNrst_a
 W=0.42
@@ -1467,9 +853,81 @@ C {lab_pin.sym} -20 2250 0 0 {name=l322 sig_type=std_logic lab=leak_mid}
 C {lab_pin.sym} 20 2280 0 1 {name=l323 sig_type=std_logic lab=leak_mid}
 C {lab_pin.sym} 20 2250 0 1 {name=l324 sig_type=std_logic lab=leak_mid}
 T {zero vgs, femtoamp saturation current} -60 2295 0 0 0.15 0.15 {}
-T {latch keepers} -300 -2300 0 0 0.30 0.30 {}
-T {weak inverters that hold each latch node between clock edges; at ff and 70 C an off switch charges a floating node by a volt within a half period} -60 -2280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -2150 0 0 {name=MPka0
+T {strobe latch} -300 -1000 0 0 0.30 0.30 {}
+T {open in phase 1, so a strobe that moves at the clock edge holds still through phase 2} -60 -980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1400 0 0 {name=MNsl
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 620 -1430 0 1 {name=l357 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 580 -1400 0 0 {name=l358 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 620 -1370 0 1 {name=l359 sig_type=std_logic lab=strobe_held}
+C {lab_pin.sym} 620 -1400 0 1 {name=l360 sig_type=std_logic lab=vss}
+T {minimum logic} 540 -1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -1400 0 0 {name=MPsl
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 870 -1430 0 1 {name=l361 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 830 -1400 0 0 {name=l362 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 870 -1370 0 1 {name=l363 sig_type=std_logic lab=strobe_held}
+C {lab_pin.sym} 870 -1400 0 1 {name=l364 sig_type=std_logic lab=vdd}
+T {minimum logic} 790 -1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 -1400 0 0 {name=MPsi
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1170 -1430 0 1 {name=l365 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1130 -1400 0 0 {name=l366 sig_type=std_logic lab=strobe_held}
+C {lab_pin.sym} 1170 -1370 0 1 {name=l367 sig_type=std_logic lab=strobe_held_b}
+C {lab_pin.sym} 1170 -1400 0 1 {name=l368 sig_type=std_logic lab=vdd}
+T {minimum logic} 1090 -1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 -1250 0 0 {name=MNsi
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1170 -1280 0 1 {name=l369 sig_type=std_logic lab=strobe_held_b}
+C {lab_pin.sym} 1130 -1250 0 0 {name=l370 sig_type=std_logic lab=strobe_held}
+C {lab_pin.sym} 1170 -1220 0 1 {name=l371 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 -1250 0 1 {name=l372 sig_type=std_logic lab=vss}
+T {minimum logic} 1090 -1205 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -2150 0 0 {name=MPsk
 W=0.42
 L=2
 nf=1
@@ -1482,12 +940,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -2180 0 1 {name=l325 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 -2150 0 0 {name=l326 sig_type=std_logic lab=ab0}
-C {lab_pin.sym} 20 -2120 0 1 {name=l327 sig_type=std_logic lab=a0}
-C {lab_pin.sym} 20 -2150 0 1 {name=l328 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -2180 0 1 {name=l373 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -2150 0 0 {name=l374 sig_type=std_logic lab=strobe_held_b}
+C {lab_pin.sym} 20 -2120 0 1 {name=l375 sig_type=std_logic lab=strobe_held}
+C {lab_pin.sym} 20 -2150 0 1 {name=l376 sig_type=std_logic lab=vdd}
 T {weak against the switch} -60 -2105 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -2000 0 0 {name=MNka0
+C {sky130_fd_pr/nfet_01v8.sym} 0 -2000 0 0 {name=MNsk
 W=0.42
 L=2
 nf=1
@@ -1500,116 +958,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -2030 0 1 {name=l329 sig_type=std_logic lab=a0}
-C {lab_pin.sym} -20 -2000 0 0 {name=l330 sig_type=std_logic lab=ab0}
-C {lab_pin.sym} 20 -1970 0 1 {name=l331 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -2000 0 1 {name=l332 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -2030 0 1 {name=l377 sig_type=std_logic lab=strobe_held}
+C {lab_pin.sym} -20 -2000 0 0 {name=l378 sig_type=std_logic lab=strobe_held_b}
+C {lab_pin.sym} 20 -1970 0 1 {name=l379 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -2000 0 1 {name=l380 sig_type=std_logic lab=vss}
 T {weak against the switch} -60 -1955 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -2150 0 0 {name=MPks0
-W=0.42
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 320 -2180 0 1 {name=l333 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 -2150 0 0 {name=l334 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 320 -2120 0 1 {name=l335 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 320 -2150 0 1 {name=l336 sig_type=std_logic lab=vdd}
-T {weak against the switch} 240 -2105 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -2000 0 0 {name=MNks0
-W=0.42
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 320 -2030 0 1 {name=l337 sig_type=std_logic lab=s0}
-C {lab_pin.sym} 280 -2000 0 0 {name=l338 sig_type=std_logic lab=q0}
-C {lab_pin.sym} 320 -1970 0 1 {name=l339 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 -2000 0 1 {name=l340 sig_type=std_logic lab=vss}
-T {weak against the switch} 240 -1955 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -2150 0 0 {name=MPka1
-W=0.42
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 620 -2180 0 1 {name=l341 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 -2150 0 0 {name=l342 sig_type=std_logic lab=ab1}
-C {lab_pin.sym} 620 -2120 0 1 {name=l343 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 620 -2150 0 1 {name=l344 sig_type=std_logic lab=vdd}
-T {weak against the switch} 540 -2105 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -2000 0 0 {name=MNka1
-W=0.42
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 620 -2030 0 1 {name=l345 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 580 -2000 0 0 {name=l346 sig_type=std_logic lab=ab1}
-C {lab_pin.sym} 620 -1970 0 1 {name=l347 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 -2000 0 1 {name=l348 sig_type=std_logic lab=vss}
-T {weak against the switch} 540 -1955 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -2150 0 0 {name=MPks1
-W=0.42
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 920 -2180 0 1 {name=l349 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 -2150 0 0 {name=l350 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 920 -2120 0 1 {name=l351 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 920 -2150 0 1 {name=l352 sig_type=std_logic lab=vdd}
-T {weak against the switch} 840 -2105 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -2000 0 0 {name=MNks1
-W=0.42
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 920 -2030 0 1 {name=l353 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 880 -2000 0 0 {name=l354 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 920 -1970 0 1 {name=l355 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 -2000 0 1 {name=l356 sig_type=std_logic lab=vss}
-T {weak against the switch} 840 -1955 0 0 0.15 0.15 {}

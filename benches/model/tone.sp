@@ -8,10 +8,10 @@ Macuvo 1 kHz tone on the transistors, for the model's agreement
 .option klu reltol=1e-3
 
 vdd vdd 0 {vdd}
-xdrive vdd vref clk settle release acquire drive_tanh
+xdrive vdd vref clk settle release acquire transfer drive_tanh
 bsrc src 0 v = 0.9 + 1m*(time > 1200u)*sin(2*pi*1e3*(time - 1200u))
 xelectrode src inp vref inn electrode
-xdut vdd 0 inp inn vref clk settle release acquire out macuvo
+xdut vdd 0 inp inn vref clk settle release acquire transfer out macuvo
 cload out 0 0.5p
 
 .save v(src) v(out)

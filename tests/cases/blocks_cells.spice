@@ -18,7 +18,7 @@ XR2 out mid vss sky130_fd_pr__res_high_po_0p35
 + L=6630 mult=1 m=1
 XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
 .ends
-.subckt servo vdd vss out vref settle release acquire p1 p1b p2 p2b vbn vbp trim_p trim_n
+.subckt servo vdd vss out vref settle release acquire strobe p1 p1b p2 p2b vbn vbp trim_p trim_n
 XCS plate_b plate_a sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 XCP summing plate_p sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1 m=1
 XCI summing integ sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1

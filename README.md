@@ -12,11 +12,11 @@ Macuvo is one recording channel of a multi-channel neural-probe readout chip in 
 
 Under the diagram, the core is the input modulator, the cascoded pair with the folded cascode and its trim nodes, and the output modulator. It is drawn in Magic. The frontend capacitors and pseudo-resistors, the bias, the clock-phase driver, the servo and the ripple filter are schematics and are not drawn yet.
 
-chopctl, the channel's clock control, is synthesisable SystemVerilog (rtl/chopctl.sv) and goes through the stock OpenROAD flow on sky130hd. It takes clk, rst_n and en and makes the gated clock and every sequencing strobe of the channel. Its routed netlist does not drive the channel benches yet, which still take the clock and the controls from the fixture's sources, and the servo still makes its own transfer strobes.
+chopctl, the channel's clock control, is synthesisable SystemVerilog (rtl/chopctl.sv) and goes through the stock OpenROAD flow on sky130hd. It takes clk, rst_n and en and makes the gated clock and every sequencing strobe of the channel, the servo's transfer strobe among them. Its routed netlist, with the kit's cell models in Icarus, drives the channel bench at every corner through ngspice's d_cosim, so the gain and bandwidth rows run under the real controller. The other transient benches take the clock and the strobes from the fixture's sources with chopctl's timing.
 
 Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (22.5 Hz at tt by the step bench on the extracted core in the CI run of revision 5678a54, and 30.3 Hz at ss and 36.0 Hz at ff by `make step` on revision 8975790), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
 
-A real-number SystemVerilog model (model/macuvo.sv) carries the channel's node equations averaged over the chopper, with its parameters from block runs of the same netlists at each corner (scripts/blocks.tcl). In CI it gives the high-pass row its figure at tt. Its agreement with its own 1 kHz tone on the transistors at every corner runs outside CI (`make model`), because on the present machine it would take the whole CI run past its time limit. The datasheet is doc/datasheet.rst.
+A real-number SystemVerilog model (model/macuvo.sv) carries the channel's node equations averaged over the chopper, with its parameters from block runs of the same netlists at each corner (scripts/blocks.tcl). In CI it is compared at every corner with its own 1 kHz tone on the transistors, and it gives the high-pass row its figure. The datasheet is doc/datasheet.rst.
 
 ## Results
 
@@ -95,6 +95,7 @@ The core measures 101.8 um by 222.5 um (22649 um2). The input pair is a common c
 | settle | input | closes the switches across Cf and resets the servo's integrator while high |
 | release | input | shunts each Cf by about 1 GOhm (two 2.6 fF capacitors switched in antiphase, bottom plate last) while high |
 | acquire | input | runs the servo while high: fast while release is also high, slower against the record plant while release is low; low holds the trim |
+| transfer | input | the servo's transfer strobe from chopctl, latched in phase 1; the servo transfers in phase 2 of each period it marks while acquire is high |
 | out | output | filter output, drives 0.5 pF |
 
 chopctl's ports:
@@ -114,18 +115,18 @@ chopctl's ports:
 
 Period 0 is the first rising edge of clk at which the synchronised en is high. The 20 held periods before chopping starts are those that the ripple, servo and settled benches hold.
 
-After power-up and after every restart of chopping, the controls run a start sequence on the clock: settle for 32 periods, release alone for 48, release with acquire for 80, acquire alone for 80, then record 1.2 ms after the clock starts. Every transient bench follows it, each control through 1 kOhm with 5 ns edges, and the clock through 1 kOhm with edges shaped as a hyperbolic tangent, 4 ns from 10 % to 90 %, which give ngspice no corner to restart its step at. The ripple, servo and settled benches first hold phase 1 with settle high for 20 periods, as the clock control will hold the channel in reset, so their record starts at 1.3 ms. Benches that hold the clock (loop gain, noise) hold it high with every control low.
+After power-up and after every restart of chopping, the controls run a start sequence on the clock: settle for 32 periods, release alone for 48, release with acquire for 80, acquire alone for 80, then record 1.2 ms after the clock starts. The channel bench takes the clock and every strobe from chopctl's routed netlist, each through 1 kOhm with 4 ns edges. rst_n is released at 1 us, so chopping starts at 111.25 us, after the synchroniser and the 20 held periods, and record at 1.31125 ms. The other transient benches follow the same sequence from the fixture's sources, each control through 1 kOhm with 5 ns edges. Their clock is a pulse with 5 ns ramps (ripple, servo, settled and the servo's supply bench) or has edges shaped as a hyperbolic tangent, 4 ns from 10 % to 90 %, which give ngspice no corner to restart its step at (THD, step and the model's tone). The ripple, servo and settled benches first hold phase 1 with settle high for 20 periods, as chopctl holds the channel after reset, so their record starts at 1.3 ms. Benches that hold the clock (loop gain, noise) hold it high with every control low.
 
 ## Set-up
 
 On a machine with the tools below, two commands do all the set-up:
 
 ```
-make          # netlists from the schematics, the core's layout and extraction, then the channel bench at tt
+make          # netlists, the core's layout and extraction, chopctl's routed image, then the channel bench at tt
 make check    # tests of the measurement scripts, the model and the datasheet's generators
 ```
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make signoff` runs the three configurations (core, held and macuvo). Longer runs outside CI are make targets: `make step` (the step bench on the transistors at every corner, from `sweeps/step.toml`, beside the model's corner, and their comparison), `make model` (the model bench at every corner, from `sweeps/model.toml`: every block run, the model and the model's own 1 kHz tone on the transistors), `make datasheet` (the datasheet's tables and curves from a whole sign-off run's folders; it needs gnuplot, from Debian's gnuplot-nox package), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make model` on this revision, and of `make step` and `make settled` on earlier revisions of the same circuit, are in `doc/design_notes.rst`; `make step` was not run on this revision. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make cosim` runs the stock flow on chopctl and compiles its routed netlist with the kit's cell models into the Icarus image that the channel bench loads through d_cosim. `make signoff` runs the three configurations (core, held and macuvo). `make model` runs the model bench at every corner as CI does. Longer runs outside CI are make targets: `make step` (the step bench on the transistors at every corner, from `sweeps/step.toml`, beside the model's corner, and their comparison), `make datasheet` (the datasheet's tables and curves from a whole sign-off run's folders; it needs gnuplot, from Debian's gnuplot-nox package), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` and `make settled` on earlier revisions of the circuit are in `doc/design_notes.rst`; neither was run on this revision, whose servo takes chopctl's strobes. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -137,11 +138,11 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | model/ | the real-number model of the channel and its testbench |
 | flow/ | chopctl's configuration and constraints for the stock OpenROAD flow |
 | layout/ | the Magic scripts that draw the core and make its spread extraction |
-| benches/ | ngspice testbenches, the electrode and control fixture, the model's transistor tone, the channel's bench list and the held benches' list, which both channel configurations include |
+| benches/ | ngspice testbenches, the electrode and control fixture with chopctl's d_cosim drive and its wrapper, the model's transistor tone, the channel's bench list and the held benches' list, which both channel configurations include |
 | scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot), the model's block runs and runner, and the datasheet's generators |
 | tests/ | tcltest tests of the measurement and report code, the model, its block runs and the datasheet's generators, their inputs in tests/cases/, chopctl's testbenches in tests/logic/, the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (core, held and macuvo), the locked limits and the list of open items |
-| sweeps/ | the configurations of the runs outside CI: the crossings, the THD run with 3 sigma offsets, the step bench and the model bench |
+| sweeps/ | the configurations of the runs outside CI: the crossings, the THD run with 3 sigma offsets and the step bench |
 | doc/ | the datasheet with its tables and curves, design review findings, design notes and the layout picture |
 
 ## Benches
@@ -149,7 +150,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | Bench | Figures | Method |
 |---|---|---|
 | core | rsc_mohm | the core alone with the clock running, 1 mV across the summing nodes in each sign for ten periods, R_sc from the charge carried |
-| channel | gain_db, c_eq_ff, f3db_hz, gain_peak_db, out_dc, sum_p_dc, sum_n_dc | ten tones of 0.1 mV from 1 kHz to 20 kHz starting at record, fitted together over a quadratic tail from 0.2 ms to 1.2 ms into record; gain of the 1 kHz tone, -3 dB point above the passband peak; tanh clock edges and KLU |
+| channel | gain_db, c_eq_ff, f3db_hz, gain_peak_db, out_dc, sum_p_dc, sum_n_dc, record_ms | under chopctl's routed netlist through d_cosim; a 1 kHz tone of 1 mV and band tones of 0.1 mV at 4, 6, 8, 10, 12, 14, 17 and 20 kHz from record (1.31125 ms), fitted together over a quadratic tail from 0.1 ms to 1.1 ms into record; gain of the 1 kHz tone, -3 dB point above the passband peak; reltol 1e-3, KLU |
 | noise | noise_uvrms, noise_held_uvrms, noise_cg_uvrms, nef, held_offset_mv | .noise with the clock held at a DC solution, contributions ahead of the output modulator folded, plus 8 kT f_clk Cg referred to the input |
 | ripple | ripple_uvpp, drift_mv_per_ms, out_dc_mv, out_start_mv, power_uw | zero input, phase 1 held with settle high for 20 periods, then the start sequence (record from 1.3 ms); 0.2 ms window from 50 us into record: output less its one-period running mean over 200, drift between the first and last period means, out - vref over the periods that end 0.25 ms (out_dc) and 0.1 ms (out_start) into record, average supply power; reltol 1e-3, KLU |
 | servo | acquire_overshoot_pct, handoff_overshoot_pct, drift_mv_per_ms and the ripple deck's figures | the ripple deck with nominal devices at reltol 1e-4 with KLU; overshoot of the servo in its two running modes, drift over the ripple window |
@@ -159,12 +160,12 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | startup | start_us, iref_ua | supply ramps of 10 us and 1 ms, reference current of the bias |
 | step | f_hp_hz, tau_ms, step_mv | 0.5 mV input step 50 us into record, the output's decay toward zero against an idle copy on the same clock (the one bench that subtracts a copy), read from 0.1 ms to 0.6 ms after the step, tanh clock edges and KLU; outside CI, by `make step` at every corner |
 | modelfit | gain_db, f_hp_hz, c_eq_ff, r_sc_mohm, gm_us, g_run_ns | a command bench: block runs of the configured netlists at the corner (each capacitor and resistor alone, the core held for C_out and the summing node's capacitance, the core running for R_sc and gm, the core with the frontend and ota_out forced for g_run), then the real-number model in Icarus: a 0.1 mV tone at 1 kHz from record for the gain, a 0.5 mV step in record for the corner; the servo left out |
-| model | the modelfit figures, transfer_na_per_mv, transistor_gain_db, gain_error_db | the same with the servo's block run (its trim step per transfer, with its sign), and a 1 mV tone at 1 kHz through the transistors from record (reltol 1e-3, tanh clock, KLU), read as the channel bench reads its tones; outside CI, by `make model` |
+| model | the modelfit figures, transfer_na_per_mv, transistor_gain_db, gain_error_db | the same with the servo's block run (its trim step per transfer, with its sign, strobed one period in four), and a 1 mV tone at 1 kHz through the transistors from record (reltol 1e-3, tanh clock, KLU), read as the channel bench reads its tones |
 | settled | out - vref every 0.25 ms into record | the ripple deck carried to 5 ms, for two mismatch samples at tt by `make settled` |
 | release | release_abs_pa | one release element with the 3 sigma offset triangle on ota_out, average current at zero output error |
 | gmin | shifts of the held levels | held operating point at the configured gmin and a decade below |
 | logic | failures, unknown_outputs | chopctl in Icarus: every period of the start sequence checked against its expected strobes, en falling and rising in record, reset in the middle of the sequence, whole low phases of clk_gated; a second test counts the outputs that are X or Z after reset |
-| flow | slack_slow_ns, slack_fast_ns, violations | the stock OpenROAD flow on sky130hd from scratch, then each Liberty corner loaded alone with a 5 % derate: worst setup, hold and clock-gate margin, and the DRC and antenna violations left |
+| flow | slack_slow_ns, slack_fast_ns, violations, power_tt_uw | the stock OpenROAD flow on sky130hd from scratch, then each Liberty corner loaded alone with a 5 % derate: worst setup, hold and clock-gate margin, and the DRC and antenna violations left; power at the typical Liberty corner, a vectorless estimate with every net toggling once in ten periods |
 
 ## Run time
 
