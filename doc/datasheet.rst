@@ -224,7 +224,7 @@ While rst_n is low, settle is high, every other strobe is low and the clock gate
 
 When the synchronised en rises, the counter starts at period 0 and the start sequence of the previous section follows. When it falls, the counter returns to 0, settle rises and every other strobe falls at the next rising edge of clk, and the clock gate closes. Raising en again repeats the whole start sequence, with its 20 held periods. The gate's enable moves on the falling edge of clk and passes a latch that is open only while clk is high, so a low phase of clk_gated is always passed or held whole, and a stopped clock stays high. In record the counter wraps within its record group, so record_transfer repeats every RECORD_PERIODS periods for as long as en stays high.
 
-The strobes change one register delay after clk rises, which can be before the clock-phase driver has ended phase 2. The servo therefore latches transfer while phase 1 is high, so the strobe holds still through phase 2. Without the latch, every strobe's rise closed the transfer switches for about 11 ns at the tail of the previous phase 2. The flow's vectorless estimate of chopctl's power at the typical Liberty corner, with every net toggling once in ten periods, is given with the flow's rows below, beside the channel's supply power.
+The strobes change one register delay after clk rises, which can be before the clock-phase driver has ended phase 2. The servo therefore latches transfer while phase 1 is high, so the strobe holds still through phase 2. Without the latch, every strobe's rise closed the transfer switches for about 11 ns at the tail of the previous phase 2. The flow's vectorless estimate of chopctl's power at the typical Liberty corner, with every net toggling once in ten periods, is 0.44 uW (flow bench of the CI run of revision ac7ed1e), so the channel and its clock control draw 27.4 uW and 0.44 uW, about 27.9 uW together, at tt.
 
 Electrical characteristics
 --------------------------
@@ -253,7 +253,7 @@ The Netlist column is the sign-off tool's label for each figure. It reads schema
 Real-number model
 -----------------
 
-model/macuvo.sv is a real-number SystemVerilog model of the channel, written as its node equations averaged over the chopper and run in Icarus. Its parameters come from block runs of the same netlists at each corner (scripts/blocks.tcl). C_eq and the high-pass corner come out of its equations. Against its own 1 kHz tone of 1 mV on the transistors it reads 0.36 dB, 0.40 dB and 0.34 dB high at tt, ss and ff (``make model`` on revision 6d8452b), within the 0.5 dB of the model_gain row. That bench runs outside CI, because on the machine where CI runs it would take the whole run past its time limit, so the model_gain row stands open in the table above.
+model/macuvo.sv is a real-number SystemVerilog model of the channel, written as its node equations averaged over the chopper and run in Icarus. Its parameters come from block runs of the same netlists at each corner (scripts/blocks.tcl). C_eq and the high-pass corner come out of its equations. The model bench compares it at every corner with its own 1 kHz tone of 1 mV on the transistors, and the model_gain row in the table above holds the difference to 0.5 dB. The model reads high at every corner.
 
 Main curves
 -----------
@@ -262,7 +262,7 @@ The curves come from the same sign-off run as the table above, all on the extrac
 
 .. figure:: gain_frequency.png
 
-   Gain against frequency at tt, ss and ff, channel bench. Each point is one of the ten 0.1 mV tones, fitted together over a quadratic tail from 0.2 ms to 1.2 ms into record, the same fit that gives the gain and bandwidth rows.
+   Gain against frequency at tt, ss and ff, channel bench under chopctl's routed netlist. Each point is one of its tones (1 kHz at 1 mV and eight band tones of 0.1 mV), fitted together over a quadratic tail from 0.1 ms to 1.1 ms into record, the same fit that gives the gain and bandwidth rows.
 
 .. figure:: start_sequence.png
 
@@ -277,17 +277,17 @@ The real-number model's noise spectrum down to 1 Hz has not been run, so no nois
 Known limits
 ------------
 
-Two rows of the specification cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance from one summing node to the other every half period. The kT/C charge that this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit (design review, finding 1), and under 1 aF of switched capacitance would be needed. On the spread extraction the estimate was 1603 uVrms at tt, 1535 uVrms at ss and 1701 uVrms at ff in the CI run of revision 6d8452b, and its held-clock part was 2.94 uVrms, 2.97 uVrms and 3.10 uVrms (noise bench of the held configuration). The noise row and the noise efficiency factor therefore stand unmet.
+Two rows of the specification cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance from one summing node to the other every half period. The kT/C charge that this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit (design review, finding 1), and under 1 aF of switched capacitance would be needed. On the spread extraction the estimate was 1603 uVrms at tt, 1535 uVrms at ss and 1701 uVrms at ff in the CI run of revision ac7ed1e, and its held-clock part was 2.94 uVrms, 2.97 uVrms and 3.10 uVrms (noise bench of the held configuration). The noise row and the noise efficiency factor therefore stand unmet.
 
-The same switched capacitance shorts the summing nodes at DC. The high-pass corner is therefore set by the OTA's running output resistance and not by the pseudo-resistors, and a corner below 0.5 Hz would need a running DC gain near 136 dB at every corner. The step bench on the extracted core gave 22.5 Hz at tt in the CI run of revision 5678a54, the last that ran it, and 30.3 Hz at ss and 36.0 Hz at ff by ``make step`` on revision 8975790. The high-pass row reads the corner of the real-number model at tt, with its parameters from block runs at that corner, and ``make step`` runs the step bench on the transistors beside it at every corner. The model's corner follows the step bench only loosely (30.2 Hz, 50.7 Hz and 30.9 Hz at tt, ss and ff by ``make model`` on revision 6d8452b), so it does not yet stand in for the transistors' corner.
+The same switched capacitance shorts the summing nodes at DC. The high-pass corner is therefore set by the OTA's running output resistance and not by the pseudo-resistors, and a corner below 0.5 Hz would need a running DC gain near 136 dB at every corner. The step bench on the extracted core gave 22.5 Hz at tt in the CI run of revision 5678a54, the last that ran it, and 30.3 Hz at ss and 36.0 Hz at ff by ``make step`` on revision 8975790. The high-pass row reads the corner of the real-number model at every corner, with its parameters from block runs at that corner, and ``make step`` runs the step bench on the transistors beside it. The model's corner follows the step bench only loosely (30.2 Hz, 50.9 Hz and 30.9 Hz at tt, ss and ff in the CI run of revision ac7ed1e, against the step bench's figures above from earlier revisions with the servo's counter), so it does not yet stand in for the transistors' corner.
 
 The servo holds its trim in record, with no integrator, so the output still moves after record starts. The drift row reads this movement 0.05 ms to 0.25 ms into record with nominal devices, and the out_dc row reads the output 0.25 ms into record while it still moves. ``make settled`` carries two mismatch samples to 5 ms, and their output is still moving at the end (design notes, Output level over a longer record). A record servo on chopctl's record_transfer strobe is the planned fix, and it is not built. The servo rows and the drift are resolved only to about 2 % and 1 mV/ms at the configuration's tolerance (design notes, Clock edges and the time step).
 
-On the sign-off tool's own extraction the held-clock benches find no DC operating point at tt and ss, and a wrong one at ff. That extraction gives each shorted dummy switch the whole junction area of its node, and the extra leakage upsets the femtoampere balance at the summing nodes. The noise, phase margin, held operating point and noise efficiency rows of the macuvo configuration therefore give no figure, and the held configuration runs the same benches on the spread extraction, by which the design is judged.
+On the sign-off tool's own extraction the held-clock benches find a wrong DC operating point at ff, 668 mV from vref, and the noise bench finds none at tt. That extraction gives each shorted dummy switch the whole junction area of its node, and the extra leakage upsets the femtoampere balance at the summing nodes. The noise, phase margin, held operating point and noise efficiency rows of the macuvo configuration therefore give no figure at one corner or more, and the held configuration runs the same benches on the spread extraction, by which the design is judged.
 
-The ripple row was not met at either of its corners in the CI run of revision 6d8452b. The chopped offset of the pair into C0 and the servo's switching both reach the output, and the 100 um2 pair was kept for the gain. In the same run a 2 kHz tone of 3 mVpp lifted the output's mid-line by 129.7 mV at ss before it settled, and the element that rectifies the tone has not been located. The THD row is read once the mid-line has settled (design notes, THD once the mid-line has settled).
+The ripple row was not met at either of its corners in the CI run of revision ac7ed1e. The chopped offset of the pair into C0 and the servo's switching both reach the output, and the 100 um2 pair was kept for the gain. In the same run a 2 kHz tone of 3 mVpp lifted the output's mid-line by 130.9 mV at ss before it settled, and the element that rectifies the tone has not been located. The THD row is read once the mid-line has settled (design notes, THD once the mid-line has settled).
 
-The following parts are not built yet. chopctl does not drive the channel. The record servo, a supply monitor for the release of rst_n and the layout of every block but the core do not exist, and the model's long records (its noise spectrum down to 1 Hz and the settled output level) have not been run. Every unmet row and every missing part is listed with its reason in the open items (signoff/pending).
+The following parts are not built yet. chopctl drives the channel bench, but the other transient benches take the clock and the strobes from the fixture's sources. The record servo, a supply monitor for the release of rst_n and the layout of every block but the core do not exist, and the model's long records (its noise spectrum down to 1 Hz and the settled output level) have not been run. Every unmet row and every missing part is listed with its reason in the open items (signoff/pending).
 
 Test conditions
 ---------------

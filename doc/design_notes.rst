@@ -316,6 +316,7 @@ Settings of ngspice were tried on the first 0.15 ms of the nominal ripple deck a
 - At reltol 1e-3 the step bench at tt gave 26.58 Hz against 22.47 Hz at 1e-4 (same conditions, 28 minutes). The move of 4.1 Hz is more than a tenth of the row's distance to 0.5 Hz (2.2 Hz), so the step bench stays at 1e-4.
 - With tones of 0.2 mV in place of 0.1 mV, so that the output's swing stands further above what reltol 1e-3 resolves, the ten-tone deck at 1e-3 gave 46.283 dB and 12080 Hz at tt and 45.689 dB and 10647 Hz at ss (``signoff sim``, extracted core), against 46.072 dB and 12707 Hz, and 45.705 dB and 10.8 kHz in the CI run at 1e-4 with 0.1 mV. The gain moved by 0.21 dB at tt, so the tone deck stays at 1e-4 with 0.1 mV tones.
 - A time step of 50 ns in place of 10 ns in the core's block run (161 us of the core with the clock running) took 97 s against 93 s and gave the same R_sc and gm to six digits, so the breakpoints of the clock's ramps, not the step limit, set its time points.
+- The tanh clock in the ripple deck at reltol 1e-3 ran a nominal run in 169 s against 303 s with the pulse clock (about six runs sharing the cores), and 16 mismatch samples at tt read 33.76 uVpp of ripple at mean + 3 sigma, against 33.3 uVpp with the pulse clock in the CI run of revision 6d8452b. Samples 1 to 4, run with both clocks on the same seeds, gave the same ripple to within 2 % (4.40 uVpp against 4.35 uVpp for sample 1), but out_dc moved by up to 9.5 mV (-0.12 mV against -9.62 mV for sample 4) and the drift by up to 48 mV/ms. The tanh deck at 1e-4 read -1.72 mV on the nominal run, where the pulse clock reads -0.56 mV at 1e-3 and -0.75 mV at 1e-4 (``signoff sim``, extracted core, the counter's servo). The ripple deck keeps the pulse clock.
 - Copies of the first 0.1 ms of the ripple deck at tt (reltol 1e-3, KLU, one thread each, with one other run on the machine) took 33 s each with two runs at once, 40 s with four, 47 s with six and 54 s with eight. The throughput still rises at eight runs at once, so the sign-off keeps a run on every core.
 
 Clock edges and the time step
@@ -475,6 +476,8 @@ The CI run of revision 5678a54 with glibc's huge-page tunable, the landing of th
 
 With every row, corner and sample of the bench plan and the tolerances that its comparisons allow, this machine needed about two hours for the sign-off with the step bench in it, against the plan's 65 minutes and the specification's 30. The levers left are those of the architecture: a faster acquire that shortens the start sequence, which every transient repeats, and fewer transistors switching every period, such as the servo's own counter, which goes once it takes its strobes from chopctl.
 
+The CI run of revision 6d8452b did not land: on landing, CI ran it again and cut it off at its 120 minutes, with the last of the planted faults still running. Revision ac7ed1e ran on another machine, whose 8 virtual cores report an AMD EPYC at 2.45 GHz with the vaes and rdpid extensions, which the first generation lacks. There a nominal ripple run at tt took 303 s with about six runs sharing the cores, where the CI run of 6d8452b took 13 to 15 minutes per ripple run. The same revision also moves the channel deck to reltol 1e-3 under chopctl (7.2 to 7.3 minutes a corner in CI, against 44 to 55 minutes for the ten-tone deck at 1e-4), removes the servo's counter, and adds the model bench at every corner. Its whole .ci/run on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s) and exited 0, with core and held SIGNOFF PASS and macuvo SIGNOFF OPEN. The runs of the rows add up to about 310 minutes: 33 ripple runs of 4.3 to 5.7 minutes (160), three model runs of 15.8 to 18.8 (51), three servo runs of about 9 (27), three channel runs of about 7 (22), the THD run of 12.6, and under 40 for the rest. The model runs, which start after the THD run, ended the rows at 43 minutes, and the planted faults took 300 s. The README's table under Run time gives the wall time of each bench's runs from the run folders. How long the same run takes on the earlier machine was not measured.
+
 Order of the sign-off runs
 --------------------------
 
@@ -496,7 +499,7 @@ The servo's divide-by-four Johnson counter, its keepers and its enable gate (42 
 
 The first cut took the strobe straight into the transfer gate with p2 and acquire. The servo's block run of the model bench then read a trim step per transfer twice the counter's (-53 nA/V against -26.9 nA/V at tt), and its waveform showed an 11 ns transfer at the rise of every strobe, 50.003 us to 50.014 us against a strobe that rises at 50 us. The strobe moves at the clock's rising edge, and p2 has not yet fallen there, so the switches closed for the tail of the previous phase 2. The servo bench gave a hand-off overshoot of 18.7 % at tt with that cut. A transmission-gate latch open in phase 1, with a weak keeper, now holds the strobe still through phase 2. It reuses the counter's first stage and its sizes.
 
-With the latch, the servo bench at tt (nominal devices, reltol 1e-4, extracted core, ``signoff sim`` of this revision) gives an acquire overshoot of 3.22 %, a hand-off overshoot of 12.34 % and a drift of 3.58 mV/ms, against 3.34 %, 13.67 % and 3.37 mV/ms with the counter in the CI run of revision 6d8452b. A variant with the acquire-alone strobes three periods later (fixture periods 163 to 239, the counter's old phase) gave 11.89 % and 2.01 mV/ms on the same bench. Both differences lie near what reltol 1e-4 resolves (about 2 % and 1 mV/ms), so chopctl keeps its timing. The ripple deck with nominal devices at tt gave out - vref of +1.35 mV 0.25 ms into record and 27.413 uW, against -0.56 mV and 27.417 uW with the counter (``signoff sim``, reltol 1e-3), and a run took 283 s against 303 s with about six runs sharing the cores. The servo's supply bench gives 0.529 uW at tt against 0.55 uW.
+With the latch, the servo bench at tt (nominal devices, reltol 1e-4, extracted core, ``signoff sim`` of this revision) gives an acquire overshoot of 3.22 %, a hand-off overshoot of 12.34 % and a drift of 3.58 mV/ms, against 3.34 %, 13.67 % and 3.37 mV/ms with the counter in the CI run of revision 6d8452b. A variant with the acquire-alone strobes three periods later (fixture periods 163 to 239, the counter's old phase) gave 11.89 % and 2.01 mV/ms on the same bench. Both differences lie near what reltol 1e-4 resolves (about 2 % and 1 mV/ms), so chopctl keeps its timing. The ripple deck with nominal devices at tt gave out - vref of +1.35 mV 0.25 ms into record and 27.413 uW, against -0.56 mV and 27.417 uW with the counter (``signoff sim``, reltol 1e-3), and a run took 283 s against 303 s with about six runs sharing the cores. The servo's supply bench gives 0.529 uW at tt against 0.55 uW. The CI run of revision ac7ed1e gave the same figures at tt, and at ss and ff an acquire overshoot of 3.51 % and 4.65 %, a hand-off overshoot of 9.79 % and 14.44 % and a drift of 8.00 mV/ms and 0.0015 mV/ms, against 3.44 % and 5.14 %, 9.77 % and 20.65 %, and 8.01 mV/ms and -0.51 mV/ms with the counter. Without the counter's latches the servo's largest supply power at ff fell from 0.996 uW to 0.873 uW.
 
 With the servo's counter gone and the strobe latch added, the held loop bench on the spread extraction (signoff/held.toml) at ss reached its operating point only by ngspice's transient fallback at the configuration's itl1 of 2000 (true gmin stepping reached it for the second .ac analysis of the same run). At itl1 of 5000 both analyses reach it by gmin stepping, so held.toml now sets 5000. On the sign-off extraction the loop bench now finds a DC solution at tt and ss (105.1 deg and 105.8 deg), and the noise bench at ss (0.89 mV from vref), where it found none before.
 
@@ -506,6 +509,8 @@ Channel bench under the clock control
 The channel bench (benches/tones.sp) runs under chopctl's routed netlist at every corner. ``make cosim`` runs the stock flow and compiles its netlist with the kit's functional cell models into an Icarus image (scripts/cosim.tcl), and the fixture's drive_chopctl places it in the deck through d_cosim, with adc_bridges on clk, rst_n and en and dac_bridges with 4 ns edges on its outputs, each behind 1 kOhm as the fixture's sources are. Four things were needed. d_cosim holds its outputs low until Icarus first runs, so the gated clock and settle, which reset holds high, leave the wrapper (benches/chopctl_cosim.v) inverted and a bridge with swapped levels inverts them back. ngspice sets trtol to 1 in a deck with XSPICE devices, and the deck sets it back to 7, the default that every other transient deck runs with. Icarus links the first top-level module it finds, and the cell library holds hundreds, so the compile names the wrapper. The clock tree's buffers have no delay in the functional models, so a unit delay of 1 ns from clock to output keeps one flop from racing the next one's clock.
 
 rst_n is released at 1 us and the clock rises at 1.25 us plus whole periods, so chopping starts at 111.25 us and record at 1.31125 ms. At tt settle fell at 271.29 us, acquire rose at 511.42 us, release fell at 911.40 us and acquire fell at 1311.30 us, 32, 80, 160 and 240 periods after chopping started, and the 20th fall of the transfer strobe came at 1296.39 us, the end of the last acquire-alone strobe (a deck of the whole channel to 1.45 ms at reltol 1e-3, ``signoff sim``, extracted core). At tt the channel under chopctl gave 46.045 dB and a band edge of 12666 Hz, and the same deck with the fixture's tanh clock and sources gave 46.042 dB and 12744 Hz (same servo, before the strobe latch). The bridges' ramps are breakpoints, so the deck under chopctl took 393 s to 407 s against 237 s with the fixture (about six runs sharing the cores).
+
+In the CI run of revision ac7ed1e the channel under chopctl gave 46.04 dB, 45.65 dB and 46.32 dB and a band edge of 12666 Hz, 10837 Hz and 14975 Hz at tt, ss and ff, with record starting at 1.3113 ms to 1.3114 ms at every corner.
 
 The tones changed with it. The 1 kHz tone is 1 mV, which stands far above what reltol 1e-3 resolves, and the band tones of 0.1 mV at 4, 6, 8, 10, 12, 14, 17 and 20 kHz set only the band edge. The 2 kHz tone is gone, because the second harmonic of the 1 kHz tone would lie on it. The even band tones lie on the 1 kHz tone's fourth and higher harmonics, and third-order products with it fall on their neighbours, but at 1 mV these are far below the band tones. With the fixture's tanh clock and the counter's servo the deck read 45.894 dB and 13344 Hz at tt and 45.468 dB and 11368 Hz at ss at reltol 1e-3, against 45.906 dB and 13231 Hz, and 45.442 dB and 11368 Hz at 1e-4 (``signoff sim``, extracted core), so the deck runs at 1e-3. It took about 5 minutes a corner at 1e-3, and 16 to 20 minutes at 1e-4, with about six runs sharing the cores.
 
@@ -518,11 +523,11 @@ model/macuvo.sv models the channel as its node equations, averaged over the chop
 
 The parameters come from block runs at the corner that signoff sets, through its header and netlist (scripts/blocks.tcl). Each capacitor and resistor of the frontend, the filter and the servo is read from the netlist and simulated alone with the kit's model, the core's output capacitance C_out and the summing node's parasitic capacitance come from .ac runs of the core with the clock held at a DC solution, R_sc and gm from the core with the clock running (the method of the core bench), and g_run from the core with the frontend attached and ota_out forced 25 mV either side of vref, with the clock running. The charge that the ota_out source carries is read over the last 50 us of two halves of 225 us. Halves of 150 us read g_run 43 % high at tt (3.10 nS against 2.17 nS), and halves of 337.5 us read 1.5 % lower than 225 us at tt, 2.2 % at ss and 1.3 % at ff (hand runs of scripts/blocks.tcl on signoff's header and netlist of this revision). The model bench runs both and takes the longer, and CI's modelfit bench takes one pair of 225 us halves. The held and pseudo-resistor runs reach their operating points by gmin stepping, which ngspice counts as a DC solution, and no run needed the transient fallback. The servo's block run holds out 1 mV either side of vref with acquire high alone and reads the trim step at each transfer, and a core run converts the trim current into ota_out current. The servo moves the ota_out current by -26.9 nA, -24.0 nA and -28.9 nA per volt of output error at each transfer at tt, ss and ff, which is negative feedback at every corner, and the transfers alone inject as much as an output error of 2.2 mV, 2.6 mV and 1.0 mV would (the same hand runs; a hand run at reltol 1e-5 at tt moved the step by 0.8 %). Alone on the machine, the block runs take 24 to 28 minutes at each corner, of which the two output conductance runs take 7 to 8 and 11.5 to 14 minutes.
 
-At tt the block runs give Cin of 10.00 pF, Cf of 32.8 fF, R_sc of 4.32 MOhm, gm of 112.8 uS, g_run of 2.17 nS and a load of 3.65 pF at ota_out, so C_eq is 15.0 fF, and the model gives 46.32 dB at 1 kHz and a corner of 30.66 Hz (modelfit bench, ``signoff sim`` of this revision, extracted core). The channel bench's C_eq, taken from its gain with the same Cin and Cf, is 16.9 fF, so the model's C_eq is about 11 % low, and its gain lies 0.36 dB above the transistors' own 1 kHz tone at tt (see below). The load's share of C_eq is the likeliest place for the difference, since the extracted core's wiring at ota_out is counted only through the held .ac run. The step bench on the transistors gave 22.47 Hz at tt (CI run of revision 186b386), so the model's corner lies 36 % above it, outside the 20 % within which the model may carry the high-pass corner's long records. g_run is read with ota_out forced, where the summing nodes' common level floats and moves, and in the running channel the loop holds it, which may be why. This is not resolved, and the model carries no long record yet (open item model).
+At tt the block runs give Cin of 10.00 pF, Cf of 32.8 fF, R_sc of 4.32 MOhm, gm of 112.8 uS, g_run of 2.17 nS and a load of 3.65 pF at ota_out, so C_eq is 15.0 fF, and the model gives 46.32 dB at 1 kHz and a corner of 30.66 Hz (modelfit bench, ``signoff sim`` of revision 6d8452b, extracted core). The channel bench's C_eq, taken from its gain with the same Cin and Cf, is 16.9 fF, so the model's C_eq is about 11 % low, and its gain lies 0.36 dB above the transistors' own 1 kHz tone at tt (see below). The load's share of C_eq is the likeliest place for the difference, since the extracted core's wiring at ota_out is counted only through the held .ac run. The step bench on the transistors gave 22.47 Hz at tt (CI run of revision 186b386), so the model's corner lies 36 % above it, outside the 20 % within which the model may carry the high-pass corner's long records. g_run is read with ota_out forced, where the summing nodes' common level floats and moves, and in the running channel the loop holds it, which may be why. This is not resolved, and the model carries no long record yet (open item model).
 
 The model's own transistor tone (benches/model/tone.sp) is one 1 kHz tone of 1 mV through the channel bench's start sequence, read from 0.2 ms to 1.2 ms into record. A 1 mV tone read 45.960 dB at reltol 1e-3 and 45.969 dB at 1e-4, and a 0.3 mV tone 45.975 dB and 45.953 dB, while a 0.1 mV tone read 45.913 dB at 1e-3 (``signoff sim`` at tt, extracted core). At 1 mV the deck therefore runs at 1e-3, in 8.4 minutes against 26.7 minutes at 1e-4, with the gain resolved to about 0.01 dB. One tone reads about 0.1 dB below the ten-tone channel bench's 1 kHz figure (46.07 dB) at the same corner.
 
-``make model`` on this revision (``signoff sim`` of sweeps/model.toml at every corner, extracted core, three runs sharing the cores) gave these figures. The model's corner there uses g_run from halves of 337.5 us, so at tt it reads 30.22 Hz against the 30.66 Hz of the modelfit bench.
+``make model`` on revision 6d8452b, with the servo's counter (``signoff sim`` of the model bench at every corner, extracted core, three runs sharing the cores), gave these figures. The model's corner there uses g_run from halves of 337.5 us, so at tt it reads 30.22 Hz against the 30.66 Hz of the modelfit bench.
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +571,7 @@ The model's own transistor tone (benches/model/tone.sp) is one 1 kHz tone of 1 m
 
 The model meets model_gain at every corner, with its gain 0.34 dB to 0.40 dB above the transistors'. Its corner tracks the step bench only loosely (1.3 times it at tt, 1.7 times at ss and 0.86 times at ff), so g_run as read with ota_out forced is not yet the running channel's output conductance.
 
-CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the high-pass row its figure and the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision), and the CI run of revision 6d8452b caught the fault. The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, runs at every corner only in ``make model`` (sweeps/model.toml). At 33 to 36 minutes alone at each corner it would add about 100 CPU-minutes of single runs to the end of the sign-off, which on this machine would take the whole CI run, 110 minutes without it, past its 120 minutes (see Run time on the present machine), so the model_gain row stays open with the figures of ``make model``.
+CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision), and the CI run of revision 6d8452b caught the fault. The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, ran at every corner only in ``make model`` while the sign-off took 110 minutes on the earlier machine. On the present machine, with the channel deck at reltol 1e-3, it runs in CI at every corner, gives model_gain its figure and the high-pass row the model's corner at every corner. With the servo on chopctl's strobe it gave 0.360 dB, 0.402 dB and 0.343 dB (the model's 46.32 dB, 45.91 dB and 46.66 dB against the transistors' 45.96 dB, 45.51 dB and 46.32 dB), corners of 30.23 Hz, 50.90 Hz and 30.89 Hz, and a trim step per transfer of -27.1 nA/V, -24.2 nA/V and -29.2 nA/V at tt, ss and ff (``signoff sim`` of this revision, extracted core, three runs at once beside two servo runs, about 22 minutes).
 
 Attempts at missed limits
 -------------------------
@@ -585,7 +590,7 @@ Output DC and drift in record. Attempt 1 (first cut, no servo): the output drift
 
 High-pass corner. Attempt 1: the first cut's corner was near 390 Hz (step transient against an idle copy), because the output modulator and the pair's Cgd gave the running output a conductance of about 15 nS. Attempt 2: the pair cascodes removed that path, and a current step gave a time constant of 3.0 ms, a corner near 54 Hz (hand run, tt). A corner of 0.5 Hz needs a running DC gain near 136 dB at every corner, which a single folded cascode does not reach, so the row is out of reach at this placement. The extracted core, with no change to the circuit, gave 21.3 Hz at tt, 30.3 Hz at ss and 36.4 Hz at ff (CI run of revision 38ba6a1), so it is no new attempt.
 
-Servo hand-off overshoot. Attempt 1: the second-cut servo gave 6.8 % at tt and 6.1 % at ss, and 55 % at ff, which came from the counter that lost its state there (step bench, ``signoff sim``, schematic). Attempt 2: with the bottom-plate release element and the latch keepers, 12.1 % at tt and 14.6 % at ff (same bench). Attempt 3: the proportional capacitor from 18 um to 22 um square, to put the integral zero at a sixth of the record crossover in place of a third, raised the overshoot to 16.8 % at tt and 17.4 % at ff and lowered it to 9.6 % at ss (same bench), so the zero is not what sets it, and the faster poles of the loop (the integrator amplifier, the ripple filter) and the release element's opening are the suspects; the capacitor went back to 18 um. With it the ripple bench with nominal devices gave a drift of 4.8 mV/ms at tt and 6.4 mV/ms at ss, against 9.9 mV/ms at ss with 18 um. The extracted core, with no change to the circuit, gave 15.4 % at tt, 11.9 % at ss and 17.6 % at ff (CI run of revision 38ba6a1), so it is no new attempt. The servo bench, which runs the restart deck with nominal devices at reltol 1e-4, gives 13.6 % at tt, 9.7 % at ss and 20.7 % at ff on the same circuit (``signoff sim``, extracted core, this revision). The row stays open.
+Servo hand-off overshoot. Attempt 1: the second-cut servo gave 6.8 % at tt and 6.1 % at ss, and 55 % at ff, which came from the counter that lost its state there (step bench, ``signoff sim``, schematic). Attempt 2: with the bottom-plate release element and the latch keepers, 12.1 % at tt and 14.6 % at ff (same bench). Attempt 3: the proportional capacitor from 18 um to 22 um square, to put the integral zero at a sixth of the record crossover in place of a third, raised the overshoot to 16.8 % at tt and 17.4 % at ff and lowered it to 9.6 % at ss (same bench), so the zero is not what sets it, and the faster poles of the loop (the integrator amplifier, the ripple filter) and the release element's opening are the suspects; the capacitor went back to 18 um. With it the ripple bench with nominal devices gave a drift of 4.8 mV/ms at tt and 6.4 mV/ms at ss, against 9.9 mV/ms at ss with 18 um. The extracted core, with no change to the circuit, gave 15.4 % at tt, 11.9 % at ss and 17.6 % at ff (CI run of revision 38ba6a1), so it is no new attempt. The servo bench, which runs the restart deck with nominal devices at reltol 1e-4, gave 13.6 % at tt, 9.7 % at ss and 20.7 % at ff on the same circuit (``signoff sim``, extracted core, revision 6d8452b). Attempt 4: the servo on chopctl's transfer strobe, latched in phase 1, in place of its counter, gave 12.34 %, 9.79 % and 14.44 % (CI run of revision ac7ed1e, see Servo strobes from the clock control), and the same servo with the acquire-alone strobes three periods later gave 11.89 % at tt. The row stays open, and retiming release to phase 1 is the next attempt (design review, finding 44).
 
 Release element current. Attempt 1: transmission-gate switches on two 2.6 fF capacitors in antiphase, -0.12 pA at tt, +1.28 pA at ss and -0.65 pA at ff, read on a bench that resolved only 0.4 pA. Attempt 2: with the bench resolved to 0.1 pA, slower gate edges (inverters at L of 0.5 um and 1 um) moved the error between corners (-0.29 pA, -2.48 pA and -0.30 pA at tt, ss and ff for one variant) without bringing all three under 1 pA (hand runs). Attempt 3: the element as built gave -0.76 pA at tt, +0.83 pA at ss and -1.90 pA at ff (whole ``signoff run`` of an earlier revision, schematic). The error grows with the square of the triangle, so bottom-plate sampling, which takes the voltage-dependent charge off the switched node, is the next attempt.
 

@@ -1,24 +1,11 @@
 # run by openroad, with one Liberty corner loaded
 
-foreach name {CHOPCTL_RESULTS CHOPCTL_LIBERTY CHOPCTL_DRC} {
-    if {![info exists ::env($name)]} {
-        puts stderr "flow_check.tcl: $name is not set"
-        exit 1
-    }
+if {![info exists ::env(CHOPCTL_DRC)]} {
+    puts stderr "flow_check.tcl: CHOPCTL_DRC is not set"
+    exit 1
 }
-set results $::env(CHOPCTL_RESULTS)
-foreach file {6_final.odb 6_final.sdc 6_final.spef} {
-    if {![file isfile [file join $results $file]]} {
-        puts stderr "flow_check.tcl: no [file join $results $file]"
-        exit 1
-    }
-}
+source [file join [file dirname [info script]] flow_load.tcl]
 
-read_liberty $::env(CHOPCTL_LIBERTY)
-read_db [file join $results 6_final.odb]
-read_sdc [file join $results 6_final.sdc]
-read_spef [file join $results 6_final.spef]
-set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

@@ -20,10 +20,10 @@ A real-number SystemVerilog model (model/macuvo.sv) carries the channel's node e
 
 ## Results
 
-Figures from ngspice on the extracted core, and from the real-number model with its parameters from block runs of the same netlists. They come from the whole CI run of revision 6d8452b on a clean clone, on the 8-core machine of this revision's work, where CI also runs. That run ended with exit code 0 (SIGNOFF PASS for core and held, SIGNOFF OPEN for macuvo, every failed item on the open list, the three planted faults of macuvo caught) after 110 minutes (see Run time below). Every figure it shares with the CI run of revision 5678a54 is the same to the last digit, and the model rows are new. The Run column names the source of each row:
+Figures from ngspice on the extracted core, and from the real-number model with its parameters from block runs of the same netlists. They come from the whole CI run of revision ac7ed1e on a clean clone, on the 8-core machine of this revision's work. That run ended with exit code 0 (SIGNOFF PASS for core and held, SIGNOFF OPEN for macuvo, every failed item on the open list, the three planted faults of macuvo caught) after 48 minutes (see Run time below). In that revision the servo takes chopctl's transfer strobe in place of its own counter, and chopctl's routed netlist drives the channel bench, so most figures differ from earlier runs. The Run column names the source of each row:
 
-- CI: the whole CI run of revision 6d8452b, from its run folders
-- make model: `make model` on revision 6d8452b (sweeps/model.toml at every corner), outside CI
+- CI: the whole CI run of revision ac7ed1e, from its run folders
+- older runs, named in the row, where a bench no longer runs in CI
 
 The Netlist column says which core each figure ran on:
 
@@ -37,41 +37,42 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 
 | Row | Limit | tt | ss | ff | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 kHz, clock running (also function_tt) | 46 +/- 1 dB | 46.07 dB | 45.71 dB | 46.30 dB | extracted | CI | met |
-| -3 dB bandwidth, against the passband peak | at least 7.5 kHz | 12.7 kHz | 10.8 kHz | 15.1 kHz | extracted | CI | met |
+| Gain at 1 kHz, clock running, under chopctl's routed netlist (also function_tt) | 46 +/- 1 dB | 46.04 dB | 45.65 dB | 46.32 dB | extracted | CI | met |
+| -3 dB bandwidth, against the passband peak, under chopctl | at least 7.5 kHz | 12.7 kHz | 10.8 kHz | 15.0 kHz | extracted | CI | met |
 | Ripple and clock spikes, input-referred | at most 20 uVpp | 33.3 uVpp | 20.4 uVpp | | extracted | CI | unmet |
-| THD, 3 mVpp at 2 kHz, 1 ms once the mid-line has settled | at most -40 dB | | -44.61 dB | | extracted | CI | met |
+| THD, 3 mVpp at 2 kHz, 1 ms once the mid-line has settled | at most -40 dB | | -44.83 dB | | extracted | CI | met |
 | Supply power | at most 36 uW | 27.4 uW | | | extracted | CI | met |
 | Bias start-up, worst of two ramps | at most 100 us | 4.6 us | 6.0 us | 3.2 us | extracted | CI | met |
-| Output DC 0.25 ms into record (project row) | within 20 mV | 16.4 mV | 9.5 mV | | extracted | CI | met |
-| Output drift in record, nominal devices (project row) | at most 0.35 mV/ms | 3.37 mV/ms | 8.01 mV/ms | -0.51 mV/ms | extracted | CI | unmet |
-| Output 0.1 ms into record after a restart of chopping (project row) | within 110 mV | 8.0 mV | | | extracted | CI | met |
-| High-pass corner of the real-number model, parameters from block runs (project row) | at most 0.5 Hz | 30.66 Hz | | | model | CI | unmet, out of reach at this placement |
-| High-pass corner, step bench on the transistors (outside CI) | at most 0.5 Hz | 22.47 Hz | 30.27 Hz | 36.00 Hz | extracted | CI run of revision 186b386 at tt; make step on revision 8975790 at ss and ff | unmet |
-| Servo overshoot, fast acquire, nominal devices (project row) | at most 10 % | 3.34 % | 3.44 % | 5.14 % | extracted | CI | met |
-| Servo overshoot, acquire alone, nominal devices (project row) | at most 10 % | 13.67 % | 9.77 % | 20.65 % | extracted | CI | unmet |
-| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | no DC solution | 1469 uVrms, 668 mV off vref | extracted | CI | unmet (tool, see below) |
+| Output DC 0.25 ms into record (project row) | within 20 mV | 17.0 mV | 14.7 mV | | extracted | CI | met |
+| Output drift in record, nominal devices (project row) | at most 0.35 mV/ms | 3.58 mV/ms | 8.00 mV/ms | 0.0015 mV/ms | extracted | CI | unmet |
+| Output 0.1 ms into record after a restart of chopping (project row) | within 110 mV | 6.9 mV | | | extracted | CI | met |
+| High-pass corner of the real-number model, parameters from block runs | at most 0.5 Hz | 30.23 Hz | 50.90 Hz | 30.89 Hz | model | CI | unmet, out of reach at this placement |
+| High-pass corner, step bench on the transistors (outside CI) | at most 0.5 Hz | 22.47 Hz | 30.27 Hz | 36.00 Hz | extracted | CI run of revision 186b386 at tt; make step on revision 8975790 at ss and ff, both with the servo's counter | unmet |
+| Servo overshoot, fast acquire, nominal devices (project row) | at most 10 % | 3.22 % | 3.51 % | 4.65 % | extracted | CI | met |
+| Servo overshoot, acquire alone, nominal devices (project row) | at most 10 % | 12.34 % | 9.79 % | 14.44 % | extracted | CI | unmet |
+| Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | 1537 uVrms | 1469 uVrms, 668 mV off vref | extracted | CI | unmet (tool, see below) |
 | Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | 1603 uVrms | 1535 uVrms | 1701 uVrms | spread | CI | unmet, out of reach at this placement |
 | of which held-clock estimate | | 2.94 uVrms | 2.97 uVrms | 3.10 uVrms | spread | CI | |
-| Noise efficiency factor (stretch) | at most 3.5 | 2387 | 2339 | 2415 | spread | CI | unmet, gates nothing |
-| Loop phase margin, clock held, at a DC solution | at least 60 deg | no DC solution | 105.8 deg | no crossing, 668 mV off vref | extracted | CI | open (tool) |
+| Noise efficiency factor (stretch) | at most 3.5 | 2387 | 2339 | 2409 | spread | CI | unmet, gates nothing |
+| Loop phase margin, clock held, at a DC solution | at least 60 deg | 105.1 deg | 105.8 deg | no crossing, 668 mV off vref | extracted | CI | open (tool) |
 | Loop phase margin, clock held, at a DC solution | at least 60 deg | 105.3 deg | 105.8 deg | 104.5 deg | spread | CI | met |
-| Held operating point off vref, a DC solution (project row) | at most 50 mV | no DC solution | no DC solution | 668 mV | extracted | CI | open (tool) |
-| Held operating point off vref, a DC solution (project row) | at most 50 mV | 0.41 mV | 0.90 mV | 4.78 mV | spread | CI | met |
+| Held operating point off vref, a DC solution (project row) | at most 50 mV | no DC solution | 0.89 mV | 668 mV | extracted | CI | open (tool) |
+| Held operating point off vref, a DC solution (project row) | at most 50 mV | 0.52 mV | 0.84 mV | 4.71 mV | spread | CI | met |
 | R_sc of the core, clock running (core configuration) | 4.3 to 5.4 MOhm | 4.32 MOhm | 4.35 MOhm | 4.33 MOhm | extracted | CI | met |
 | Release element current (project row) | at most 1 pA | 0.44 pA | 0.34 pA | 0.08 pA | schematic | CI | met |
-| Servo supply power, largest of three modes (project row) | at most 1 uW | 0.55 uW | 0.40 uW | 0.996 uW | schematic | CI | met |
+| Servo supply power, largest of three modes (project row) | at most 1 uW | 0.53 uW | 0.38 uW | 0.87 uW | schematic | CI | met |
 | Clock control, self-checking logic bench, failed checks | 0 | 0 | | | RTL | CI | met |
 | Clock control, outputs unknown after reset | 0 | 0 | | | RTL | CI | met |
 | Clock control, worst slack at the slow Liberty corner, 5 % derate | at least 0 ns | 0.744 ns | | | routed | CI | met |
 | Clock control, worst slack at the fast Liberty corner, 5 % derate | at least 0 ns | 0.172 ns | | | routed | CI | met |
 | Clock control, routing and DRC violations | 0 | 0 | | | routed | CI | met |
+| Clock control power at the typical Liberty corner, vectorless estimate (no row) | | 0.44 uW | | | routed | CI | |
 | Model's own gain at 1 kHz, servo left out (project row) | 46 +/- 1 dB | 46.32 dB | | | model | CI | met |
-| Model against transistors, gain at 1 kHz | at most 0.5 dB | 0.36 dB | 0.40 dB | 0.34 dB | model and extracted | make model | met outside CI, open in CI (not run there) |
+| Model against transistors, gain at 1 kHz | at most 0.5 dB | 0.36 dB | 0.40 dB | 0.34 dB | model and extracted | CI | met |
 
-The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 129.7 mV with a time constant of 1.23 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt (design notes, Clock edges and the time step). The step bench's figures at ss and ff come from `make step` on revision 8975790 (pulse clock, sparse solver). The model's corner tracks the step bench only loosely (design notes, Real-number model), and its gain lies 0.34 dB to 0.40 dB above the transistors' own 1 kHz tone.
+The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 130.9 mV with a time constant of 1.25 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt with the servo's counter (design notes, Clock edges and the time step). The step bench's figures at ss and ff come from `make step` on revision 8975790 (pulse clock, sparse solver). The model's corner tracks the step bench only loosely (design notes, Real-number model), and its gain lies 0.34 dB to 0.40 dB above the transistors' own 1 kHz tone. The channel's gain depends by about 0.15 dB on the output level that the start sequence leaves, since the held trim sets the OTA's currents (design notes, Channel bench under the clock control).
 
-The extraction that signoff makes of the core gives each shorted dummy switch the whole junction area of its node as well as the device that already carries it, so the summing nodes carry 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The extra leakage upsets the femtoampere balance at the summing nodes, and the two benches that hold the clock find no DC solution at tt and ss and a wrong one at ff. These rows stay open with reasons that start with "tool:". signoff/held.toml runs the same two benches on Magic's extraction of the same layout with each node's area spread over its terminals, and those are the figures the design is judged by. The benches with the clock running are not upset by the leakage and use the sign-off extraction.
+The extraction that signoff makes of the core gives each shorted dummy switch the whole junction area of its node as well as the device that already carries it, so the summing nodes carry 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The extra leakage upsets the femtoampere balance at the summing nodes. The noise bench that holds the clock finds no DC solution at tt, and both held benches find one 668 mV from vref at ff. Since the servo's counter was removed, both find the right one at ss, and the loop bench at tt. These rows stay open with reasons that start with "tool:". signoff/held.toml runs the same two benches on Magic's extraction of the same layout with each node's area spread over its terminals, and those are the figures the design is judged by. The benches with the clock running are not upset by the leakage and use the sign-off extraction.
 
 signoff/core.toml signs off the core alone and passes (SIGNOFF PASS). DRC gives zero errors with the kit's KLayout deck and with Magic's full rules, LVS matches 67 devices and 15 ports, and the capacitance extraction adds 1578 fF of wiring. Its row is R_sc above. Four planted faults are caught. The start-up device disconnected (tests/faults/startup_open.patch) is caught by the startup row, one broken connection in the layout script (tests/faults/layout_open.patch) by LVS, chopctl taking en from the first stage of its synchroniser (tests/faults/logic_sync.patch) by the logic bench, and both feedback capacitors with a multiplier of 2 (tests/faults/model_cf.patch) by the model's own gain at tt.
 
@@ -139,7 +140,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 | flow/ | chopctl's configuration and constraints for the stock OpenROAD flow |
 | layout/ | the Magic scripts that draw the core and make its spread extraction |
 | benches/ | ngspice testbenches, the electrode and control fixture with chopctl's d_cosim drive and its wrapper, the model's transistor tone, the channel's bench list and the held benches' list, which both channel configurations include |
-| scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot), the model's block runs and runner, and the datasheet's generators |
+| scripts/ | Tcl measurement code (fits, folding, margins, decay and overshoot), the model's block runs and runner, chopctl's flow checks, power estimate and d_cosim image, and the datasheet's generators |
 | tests/ | tcltest tests of the measurement and report code, the model, its block runs and the datasheet's generators, their inputs in tests/cases/, chopctl's testbenches in tests/logic/, the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (core, held and macuvo), the locked limits and the list of open items |
 | sweeps/ | the configurations of the runs outside CI: the crossings, the THD run with 3 sigma offsets and the step bench |
@@ -169,27 +170,28 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 
 ## Run time
 
-CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on every core, and core and held on one core each beside it. The machine of this revision's work, where CI also runs, has 8 virtual cores of an AMD EPYC of the first Zen generation at 2.0 GHz that share one 8 MB L3 cache. Eight single-thread runs at once take about 1.65 to 2 times as long each as one run alone, and the throughput still rises up to eight runs at once (design notes, Simulator settings tried for speed). Every ngspice run has one thread (`num_threads=1` in each configuration's options), and .ci/run sets glibc's huge-page tunable for the sign-off.
+CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on every core, and core and held on one core each beside it. The machine of this revision's work has 8 virtual cores of an AMD EPYC that reports 2.45 GHz and the vaes and rdpid extensions, so it is a later generation than the first-generation EPYC at 2.0 GHz on which the earlier CI runs in the design notes were made. Every ngspice run has one thread (`num_threads=1` in each configuration's options), and .ci/run sets glibc's huge-page tunable for the sign-off.
 
-The whole .ci/run of revision 6d8452b on a clean clone, with an empty HOME and no other run on the machine, took 110 minutes (6605 s), 109 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo SIGNOFF OPEN with every failed item on the open list. The rows' runs ended at 100 minutes, and macuvo's three planted faults took the last 9 minutes, most of it the model fault's block runs. Wall time of the runs of each bench, read from that run's folders (one thread each, eight to ten runs sharing the cores for most of the run):
+The whole .ci/run of revision ac7ed1e on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s), 45 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo SIGNOFF OPEN with every failed item on the open list. The rows' runs ended 43 minutes after the start, and macuvo's three planted faults took the last 5 minutes (300 s). Wall time of the runs of each bench, read from that run's folders (one thread each, eight to ten runs sharing the cores for most of the run):
 
 | Bench | Configuration | Runs | Simulated in each | Tolerance and clock | Wall time per run |
 |---|---|---|---|---|---|
-| channel (tone deck) | macuvo | 3 | 2.4 ms | 1e-4, tanh clock, KLU | 44 to 55 min |
-| ripple | macuvo | 33 | 1.56 ms | 1e-3, pulse clock, KLU | 13 to 15 min |
-| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 22 to 26 min |
-| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 30 min |
-| modelfit | macuvo | 1 | block runs and the model | 1e-4 | 13 min |
-| noise | macuvo | 3 | .op, .ac and .noise | 1e-4, clock held | under 3 min |
-| noise | held | 3 | .op, .ac and .noise | 1e-4, clock held | under 3 min |
-| loop | macuvo | 3 | .ac | 1e-4, clock held | under 2 min |
-| loop | held | 3 | .ac | 1e-4, clock held | under 2 min |
-| startup | macuvo | 3 | two ramps, 1.25 ms | 1e-4 | 1.2 min |
-| release | macuvo | 3 | 21.25 us | 1e-4 with tighter absolute tolerances | 1.5 min |
-| servopower | macuvo | 3 | 1.3 ms | 1e-4 | 3.5 min |
-| core | core | 3 | 161 us | 1e-4 | 4 to 8 min |
+| channel (tone deck) | macuvo | 3 | 2.42 ms | 1e-3, chopctl's routed netlist through d_cosim, KLU | 7.2 to 7.3 min |
+| ripple | macuvo | 33 | 1.56 ms | 1e-3, pulse clock, KLU | 4.3 to 5.7 min |
+| servo | macuvo | 3 | 1.56 ms | 1e-4, pulse clock, KLU | 8.8 to 9.1 min |
+| thd | macuvo | 1 | 7 ms | 1e-3, tanh clock, KLU | 12.6 min |
+| model | macuvo | 3 | every block run, the model and a 2.4 ms transistor tone | 1e-4 for the blocks, 1e-3 for the tone | 15.8 to 18.8 min |
+| modelfit | macuvo | 1 | block runs but the servo's, and the model | 1e-4 | 4.9 min |
+| noise | macuvo | 3 | .op, .ac and .noise | 1e-4, clock held | 0.6 to 1.0 min |
+| noise | held | 3 | .op, .ac and .noise | 1e-4, clock held, itl1 5000 | 1.5 to 2.6 min |
+| loop | macuvo | 3 | .ac | 1e-4, clock held | under 0.5 min |
+| loop | held | 3 | .ac | 1e-4, clock held, itl1 5000 | 0.6 to 1.6 min |
+| startup | macuvo | 3 | two ramps, 1.25 ms | 1e-4 | 0.5 to 0.6 min |
+| release | macuvo | 3 | 21.25 us | 1e-4 with tighter absolute tolerances | 0.9 to 1.1 min |
+| servopower | macuvo | 3 | 1.3 ms | 1e-4 | 1.6 to 1.7 min |
+| core | core | 3 | 161 us | 1e-4 | 1.6 to 3.2 min |
 | logic | macuvo | 1 | Icarus, two testbenches | | under a minute |
-| flow | macuvo | 1 | the stock flow on two cores, then two timing corners | | 1.9 min |
-| planted faults | macuvo | 5 (startup at three corners, logic, model at tt) | as their benches | as their benches | 9 min together, at the end |
+| flow | macuvo | 1 | the stock flow on two cores, two timing corners and the power estimate | | 1.2 min |
+| planted faults | macuvo | 5 (startup at three corners, logic, model at tt) | as their benches | as their benches | 5 min together, at the end |
 
-The runs of the rows add up to about 770 minutes. The 33 ripple runs are 59 % of them, and the THD run, which signoff starts after the last ripple sample because its row follows the ripple row in the locked limits, ends the rows 30 minutes after it starts. The step bench (two channels to 1.86 ms at 1e-4, 96 minutes in the CI run of revision 5678a54) and the model bench with its transistor tone (33 to 36 minutes alone at each corner) run outside CI, in `make step` and `make model`. The tone and step decks stay at 1e-4 because at 1e-3 they moved the gain and the high-pass corner by more than a tenth of their margins (design notes, Simulator settings tried for speed). The run exceeds the 30-minute aim of the specification and the 75 minutes that the plan allows with the model and the clock control; the ci_time item of the open items carries the figures.
+The runs of the rows add up to about 310 minutes, of which the 33 ripple runs are about half. The last ripple sample started 22 minutes after the start, and the model runs, which start after it because model_gain follows the ripple row in the locked limits, ended the rows. `make cosim` builds chopctl's image before the sign-off (about a minute and a half of the stock flow), and the flow bench runs the flow again in its own folder. The step bench (two channels to 1.86 ms at 1e-4) runs outside CI, in `make step`. The run meets the 75 minutes that the plan allows with the model and the clock control, and not the 30-minute aim of the specification; the ci_time item of the open items carries the figures.
