@@ -279,7 +279,7 @@ Known limits
 
 Two rows of the specification cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance from one summing node to the other every half period. The kT/C charge that this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit (design review, finding 1), and under 1 aF of switched capacitance would be needed. On the spread extraction the estimate was 1603 uVrms at tt, 1535 uVrms at ss and 1701 uVrms at ff in the CI run of revision ac7ed1e, and its held-clock part was 2.94 uVrms, 2.97 uVrms and 3.10 uVrms (noise bench of the held configuration). The noise row and the noise efficiency factor therefore stand unmet.
 
-The same switched capacitance shorts the summing nodes at DC. The high-pass corner is therefore set by the OTA's running output resistance and not by the pseudo-resistors, and a corner below 0.5 Hz would need a running DC gain near 136 dB at every corner. The step bench on the extracted core gave 22.5 Hz at tt in the CI run of revision 5678a54, the last that ran it, and 30.3 Hz at ss and 36.0 Hz at ff by ``make step`` on revision 8975790. The high-pass row reads the corner of the real-number model at every corner, with its parameters from block runs at that corner, and ``make step`` runs the step bench on the transistors beside it. The model's corner follows the step bench only loosely (30.2 Hz, 50.9 Hz and 30.9 Hz at tt, ss and ff in the CI run of revision ac7ed1e, against the step bench's figures above from earlier revisions with the servo's counter), so it does not yet stand in for the transistors' corner.
+The same switched capacitance shorts the summing nodes at DC. The high-pass corner is therefore set by the OTA's running output resistance and not by the pseudo-resistors, and a corner below 0.5 Hz would need a running DC gain near 136 dB at every corner. The step bench on the extracted core gave 21.8 Hz at tt, 30.2 Hz at ss and 36.7 Hz at ff (``make step`` on revision 2889e66, whose circuits are those of the run above). The high-pass row reads the corner of the real-number model at every corner, with its parameters from block runs at that corner, and ``make step`` runs the step bench on the transistors beside it. The model's corner follows the step bench only loosely (30.2 Hz, 50.9 Hz and 30.9 Hz at tt, ss and ff in the CI run of revision ac7ed1e), so it does not yet stand in for the transistors' corner.
 
 The servo holds its trim in record, with no integrator, so the output still moves after record starts. The drift row reads this movement 0.05 ms to 0.25 ms into record with nominal devices, and the out_dc row reads the output 0.25 ms into record while it still moves. ``make settled`` carries two mismatch samples to 5 ms, and their output is still moving at the end (design notes, Output level over a longer record). A record servo on chopctl's record_transfer strobe is the planned fix, and it is not built. The servo rows and the drift are resolved only to about 2 % and 1 mV/ms at the configuration's tolerance (design notes, Clock edges and the time step).
 

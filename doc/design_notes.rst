@@ -476,7 +476,7 @@ The CI run of revision 5678a54 with glibc's huge-page tunable, the landing of th
 
 With every row, corner and sample of the bench plan and the tolerances that its comparisons allow, this machine needed about two hours for the sign-off with the step bench in it, against the plan's 65 minutes and the specification's 30. The levers left are those of the architecture: a faster acquire that shortens the start sequence, which every transient repeats, and fewer transistors switching every period, such as the servo's own counter, which goes once it takes its strobes from chopctl.
 
-The CI run of revision 6d8452b did not land: on landing, CI ran it again and cut it off at its 120 minutes, with the last of the planted faults still running. Revision ac7ed1e ran on another machine, whose 8 virtual cores report an AMD EPYC at 2.45 GHz with the vaes and rdpid extensions, which the first generation lacks. There a nominal ripple run at tt took 303 s with about six runs sharing the cores, where the CI run of 6d8452b took 13 to 15 minutes per ripple run. The same revision also moves the channel deck to reltol 1e-3 under chopctl (7.2 to 7.3 minutes a corner in CI, against 44 to 55 minutes for the ten-tone deck at 1e-4), removes the servo's counter, and adds the model bench at every corner. Its whole .ci/run on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s) and exited 0, with core and held SIGNOFF PASS and macuvo SIGNOFF OPEN. The runs of the rows add up to about 310 minutes: 33 ripple runs of 4.3 to 5.7 minutes (160), three model runs of 15.8 to 18.8 (51), three servo runs of about 9 (27), three channel runs of about 7 (22), the THD run of 12.6, and under 40 for the rest. The model runs, which start after the THD run, ended the rows at 43 minutes, and the planted faults took 300 s. The README's table under Run time gives the wall time of each bench's runs from the run folders. How long the same run takes on the earlier machine was not measured.
+The CI run of revision 6d8452b did not land: on landing, CI ran it again and cut it off at its 120 minutes, with the last of the planted faults still running. Revision ac7ed1e ran on another machine, whose 8 virtual cores report an AMD EPYC at 2.45 GHz with the vaes and rdpid extensions, which the first generation lacks. There a nominal ripple run at tt took 303 s with about six runs sharing the cores, where the CI run of 6d8452b took 13 to 15 minutes per ripple run. The same revision also moves the channel deck to reltol 1e-3 under chopctl (7.2 to 7.3 minutes a corner in CI, against 44 to 55 minutes for the ten-tone deck at 1e-4), removes the servo's counter, and adds the model bench at every corner. Its whole .ci/run on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s) and exited 0, with core and held SIGNOFF PASS and macuvo SIGNOFF OPEN. The runs of the rows add up to about 310 minutes: 33 ripple runs of 4.3 to 5.7 minutes (160), three model runs of 15.8 to 18.8 (51), three servo runs of about 9 (27), three channel runs of about 7 (22), the THD run of 12.6, and under 40 for the rest. The model runs, which start after the THD run, ended the rows at 43 minutes, and the planted faults took 300 s. The README's table under Run time gives the wall time of each bench's runs from the run folders. How long the same run takes on the earlier machine was not measured. The whole .ci/run of revision 2889e66 on a clean clone took 66 minutes (3945 s) with ``make step``'s three step runs beside it for its first 50 minutes, exited 0 with the same verdicts, and gave the same figures to the last digit in every configuration's values.csv.
 
 Order of the sign-off runs
 --------------------------
@@ -571,7 +571,9 @@ The model's own transistor tone (benches/model/tone.sp) is one 1 kHz tone of 1 m
 
 The model meets model_gain at every corner, with its gain 0.34 dB to 0.40 dB above the transistors'. Its corner tracks the step bench only loosely (1.3 times it at tt, 1.7 times at ss and 0.86 times at ff), so g_run as read with ota_out forced is not yet the running channel's output conductance.
 
-CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision), and the CI run of revision 6d8452b caught the fault. The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, ran at every corner only in ``make model`` while the sign-off took 110 minutes on the earlier machine. On the present machine, with the channel deck at reltol 1e-3, it runs in CI at every corner, gives model_gain its figure and the high-pass row the model's corner at every corner. With the servo on chopctl's strobe it gave 0.360 dB, 0.402 dB and 0.343 dB (the model's 46.32 dB, 45.91 dB and 46.66 dB against the transistors' 45.96 dB, 45.51 dB and 46.32 dB), corners of 30.23 Hz, 50.90 Hz and 30.89 Hz, and a trim step per transfer of -27.1 nA/V, -24.2 nA/V and -29.2 nA/V at tt, ss and ff (``signoff sim`` of this revision, extracted core, three runs at once beside two servo runs, about 22 minutes).
+CI runs the modelfit bench at tt: every block run but the servo's, and the model. It gives the model_own_gain row, which holds the model's gain to the gain row's limits and which the planted fault tests/faults/model_cf.patch aims at. With both feedback capacitors doubled it read 41.80 dB at tt, and the row failed (``signoff sim`` on a patched copy of this revision), and the CI run of revision 6d8452b caught the fault. The servo is left out there, because it holds its trim in record, where both figures are read. The whole model bench, with the servo's block run and the transistor tone, ran at every corner only in ``make model`` while the sign-off took 110 minutes on the earlier machine. On the present machine, with the channel deck at reltol 1e-3, it runs in CI at every corner, gives model_gain its figure and the high-pass row the model's corner at every corner. With the servo on chopctl's strobe it gave 0.360 dB, 0.402 dB and 0.343 dB (the model's 46.32 dB, 45.91 dB and 46.66 dB against the transistors' 45.96 dB, 45.51 dB and 46.32 dB), corners of 30.23 Hz, 50.90 Hz and 30.89 Hz, and a trim step per transfer of -27.1 nA/V, -24.2 nA/V and -29.2 nA/V at tt, ss and ff (``signoff sim`` of revision ac7ed1e, extracted core, three runs at once beside two servo runs, about 22 minutes), and the CI run of that revision gave the same figures.
+
+``make step`` on revision 2889e66, with the servo on chopctl's strobe, gave the step bench's corner as 21.82 Hz, 30.25 Hz and 36.66 Hz at tt, ss and ff (decay time constants of 7.29 ms, 5.26 ms and 4.34 ms), and the modelfit bench beside it 30.66 Hz, 52.90 Hz and 31.41 Hz. The model's corner is 1.40, 1.75 and 0.86 times the step bench's, so the comparison at tt fails its 20 % (``make step`` exits with an error, as it should), and the model still carries no long record. The step runs took about 45 minutes at once, beside a whole CI run.
 
 Attempts at missed limits
 -------------------------

@@ -14,7 +14,7 @@ Under the diagram, the core is the input modulator, the cascoded pair with the f
 
 chopctl, the channel's clock control, is synthesisable SystemVerilog (rtl/chopctl.sv) and goes through the stock OpenROAD flow on sky130hd. It takes clk, rst_n and en and makes the gated clock and every sequencing strobe of the channel, the servo's transfer strobe among them. Its routed netlist, with the kit's cell models in Icarus, drives the channel bench at every corner through ngspice's d_cosim, so the gain and bandwidth rows run under the real controller. The other transient benches take the clock and the strobes from the fixture's sources with chopctl's timing.
 
-Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (22.5 Hz at tt by the step bench on the extracted core in the CI run of revision 5678a54, and 30.3 Hz at ss and 36.0 Hz at ff by `make step` on revision 8975790), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
+Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (21.8 Hz at tt, 30.2 Hz at ss and 36.7 Hz at ff by the step bench on the extracted core, `make step` on revision 2889e66), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
 
 A real-number SystemVerilog model (model/macuvo.sv) carries the channel's node equations averaged over the chopper, with its parameters from block runs of the same netlists at each corner (scripts/blocks.tcl). In CI it is compared at every corner with its own 1 kHz tone on the transistors, and it gives the high-pass row its figure. The datasheet is doc/datasheet.rst.
 
@@ -47,7 +47,7 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 | Output drift in record, nominal devices (project row) | at most 0.35 mV/ms | 3.58 mV/ms | 8.00 mV/ms | 0.0015 mV/ms | extracted | CI | unmet |
 | Output 0.1 ms into record after a restart of chopping (project row) | within 110 mV | 6.9 mV | | | extracted | CI | met |
 | High-pass corner of the real-number model, parameters from block runs | at most 0.5 Hz | 30.23 Hz | 50.90 Hz | 30.89 Hz | model | CI | unmet, out of reach at this placement |
-| High-pass corner, step bench on the transistors (outside CI) | at most 0.5 Hz | 22.47 Hz | 30.27 Hz | 36.00 Hz | extracted | CI run of revision 186b386 at tt; make step on revision 8975790 at ss and ff, both with the servo's counter | unmet |
+| High-pass corner, step bench on the transistors (outside CI) | at most 0.5 Hz | 21.82 Hz | 30.25 Hz | 36.66 Hz | extracted | make step on revision 2889e66 | unmet |
 | Servo overshoot, fast acquire, nominal devices (project row) | at most 10 % | 3.22 % | 3.51 % | 4.65 % | extracted | CI | met |
 | Servo overshoot, acquire alone, nominal devices (project row) | at most 10 % | 12.34 % | 9.79 % | 14.44 % | extracted | CI | unmet |
 | Noise, 1 Hz to 10 kHz (estimate) | at most 4 uVrms | no DC solution | 1537 uVrms | 1469 uVrms, 668 mV off vref | extracted | CI | unmet (tool, see below) |
@@ -70,7 +70,7 @@ Corners are tt at 1.8 V and 27 C, ss at 1.7 V and 0 C with res and cap high, and
 | Model's own gain at 1 kHz, servo left out (project row) | 46 +/- 1 dB | 46.32 dB | | | model | CI | met |
 | Model against transistors, gain at 1 kHz | at most 0.5 dB | 0.36 dB | 0.40 dB | 0.34 dB | model and extracted | CI | met |
 
-The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 130.9 mV with a time constant of 1.25 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt with the servo's counter (design notes, Clock edges and the time step). The step bench's figures at ss and ff come from `make step` on revision 8975790 (pulse clock, sparse solver). The model's corner tracks the step bench only loosely (design notes, Real-number model), and its gain lies 0.34 dB to 0.40 dB above the transistors' own 1 kHz tone. The channel's gain depends by about 0.15 dB on the output level that the start sequence leaves, since the held trim sets the OTA's currents (design notes, Channel bench under the clock control).
+The THD row reads 1 ms from the first tone period at which the output's mid-line lies within 5 mV of its fitted final level (5.7 ms at ss); the tone lifts the mid-line by 130.9 mV with a time constant of 1.25 ms, and the element that rectifies it is not located. The servo rows and the drift are resolved to about 2 % and 1 mV/ms at the configuration's reltol of 1e-4: the same deck at 1e-5 gave 15.24 % and 2.25 mV/ms at tt with the servo's counter (design notes, Clock edges and the time step). The step bench's figures come from `make step` on revision 2889e66, whose circuits are those of the CI run. The model's corner tracks the step bench only loosely (design notes, Real-number model), and its gain lies 0.34 dB to 0.40 dB above the transistors' own 1 kHz tone. The channel's gain depends by about 0.15 dB on the output level that the start sequence leaves, since the held trim sets the OTA's currents (design notes, Channel bench under the clock control).
 
 The extraction that signoff makes of the core gives each shorted dummy switch the whole junction area of its node as well as the device that already carries it, so the summing nodes carry 6.09 um2 of each diffusion type where 3.48 um2 is drawn. The extra leakage upsets the femtoampere balance at the summing nodes. The noise bench that holds the clock finds no DC solution at tt, and both held benches find one 668 mV from vref at ff. Since the servo's counter was removed, both find the right one at ss, and the loop bench at tt. These rows stay open with reasons that start with "tool:". signoff/held.toml runs the same two benches on Magic's extraction of the same layout with each node's area spread over its terminals, and those are the figures the design is judged by. The benches with the clock running are not upset by the leakage and use the sign-off extraction.
 
@@ -127,7 +127,7 @@ make          # netlists, the core's layout and extraction, chopctl's routed ima
 make check    # tests of the measurement scripts, the model and the datasheet's generators
 ```
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make cosim` runs the stock flow on chopctl and compiles its routed netlist with the kit's cell models into the Icarus image that the channel bench loads through d_cosim. `make signoff` runs the three configurations (core, held and macuvo). `make model` runs the model bench at every corner as CI does. Longer runs outside CI are make targets: `make step` (the step bench on the transistors at every corner, from `sweeps/step.toml`, beside the model's corner, and their comparison), `make datasheet` (the datasheet's tables and curves from a whole sign-off run's folders; it needs gnuplot, from Debian's gnuplot-nox package), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` and `make settled` on earlier revisions of the circuit are in `doc/design_notes.rst`; neither was run on this revision, whose servo takes chopctl's strobes. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, GNU make and patch, the sky130A kit under `PDK_ROOT` (`PDK` defaults to sky130A), and `signoff`, the project's sign-off tool. `signoff run` on a configuration in signoff/ runs every bench at every corner that its rows name and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. `make cosim` runs the stock flow on chopctl and compiles its routed netlist with the kit's cell models into the Icarus image that the channel bench loads through d_cosim. `make signoff` runs the three configurations (core, held and macuvo). `make model` runs the model bench at every corner as CI does. Longer runs outside CI are make targets: `make step` (the step bench on the transistors at every corner, from `sweeps/step.toml`, beside the model's corner, and their comparison), `make datasheet` (the datasheet's tables and curves from a whole sign-off run's folders; it needs gnuplot, from Debian's gnuplot-nox package), `make settled` (two mismatch samples of the ripple deck at tt carried to 5 ms), `make gmin` (the gmin sensitivity of the held operating point at ff), `make crossings` (the crossings of the supply, temperature and passive corners, from `sweeps/crossings.toml`) and `make thd3sigma` (THD at ss on a core with 3 sigma offsets of the pair, the input modulator and the mirror, from `sweeps/thd3sigma.toml`). The results of `make step` on revision 2889e66, and of `make settled` on an earlier revision with the servo's counter, are in `doc/design_notes.rst`; `make step` exits with an error there, because the model's corner lies 40 % from the step bench's at tt. `make gmin`, `make crossings` and `make thd3sigma` last ran on the schematic core before it was drawn, and their results are in `doc/design_notes.rst` and `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -172,7 +172,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 
 CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on every core, and core and held on one core each beside it. The machine of this revision's work has 8 virtual cores of an AMD EPYC that reports 2.45 GHz and the vaes and rdpid extensions, so it is a later generation than the first-generation EPYC at 2.0 GHz on which the earlier CI runs in the design notes were made. Every ngspice run has one thread (`num_threads=1` in each configuration's options), and .ci/run sets glibc's huge-page tunable for the sign-off.
 
-The whole .ci/run of revision ac7ed1e on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s), 45 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo SIGNOFF OPEN with every failed item on the open list. The rows' runs ended 43 minutes after the start, and macuvo's three planted faults took the last 5 minutes (300 s). Wall time of the runs of each bench, read from that run's folders (one thread each, eight to ten runs sharing the cores for most of the run):
+The whole .ci/run of revision ac7ed1e on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s), 45 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo SIGNOFF OPEN with every failed item on the open list. The rows' runs ended 43 minutes after the start, and macuvo's three planted faults took the last 5 minutes (300 s). The whole .ci/run of revision 2889e66, which changes only documents and the loading of chopctl's openroad scripts, took 66 minutes (3945 s) beside `make step`'s three runs, exited 0 with the same verdicts, and gave every figure of the first run to the last digit (values.csv compared for all three configurations). Wall time of the runs of each bench, read from that run's folders (one thread each, eight to ten runs sharing the cores for most of the run):
 
 | Bench | Configuration | Runs | Simulated in each | Tolerance and clock | Wall time per run |
 |---|---|---|---|---|---|
