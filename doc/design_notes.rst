@@ -499,7 +499,7 @@ The servo's divide-by-four Johnson counter, its keepers and its enable gate (42 
 
 The first cut took the strobe straight into the transfer gate with p2 and acquire. The servo's block run of the model bench then read a trim step per transfer twice the counter's (-53 nA/V against -26.9 nA/V at tt), and its waveform showed an 11 ns transfer at the rise of every strobe, 50.003 us to 50.014 us against a strobe that rises at 50 us. The strobe moves at the clock's rising edge, and p2 has not yet fallen there, so the switches closed for the tail of the previous phase 2. The servo bench gave a hand-off overshoot of 18.7 % at tt with that cut. A transmission-gate latch open in phase 1, with a weak keeper, now holds the strobe still through phase 2. It reuses the counter's first stage and its sizes.
 
-With the latch, the servo bench at tt (nominal devices, reltol 1e-4, extracted core, ``signoff sim`` of this revision) gives an acquire overshoot of 3.22 %, a hand-off overshoot of 12.34 % and a drift of 3.58 mV/ms, against 3.34 %, 13.67 % and 3.37 mV/ms with the counter in the CI run of revision 6d8452b. A variant with the acquire-alone strobes three periods later (fixture periods 163 to 239, the counter's old phase) gave 11.89 % and 2.01 mV/ms on the same bench. Both differences lie near what reltol 1e-4 resolves (about 2 % and 1 mV/ms), so chopctl keeps its timing. The ripple deck with nominal devices at tt gave out - vref of +1.35 mV 0.25 ms into record and 27.413 uW, against -0.56 mV and 27.417 uW with the counter (``signoff sim``, reltol 1e-3), and a run took 283 s against 303 s with about six runs sharing the cores. The servo's supply bench gives 0.529 uW at tt against 0.55 uW. The CI run of revision ac7ed1e gave the same figures at tt, and at ss and ff an acquire overshoot of 3.51 % and 4.65 %, a hand-off overshoot of 9.79 % and 14.44 % and a drift of 8.00 mV/ms and 0.0015 mV/ms, against 3.44 % and 5.14 %, 9.77 % and 20.65 %, and 8.01 mV/ms and -0.51 mV/ms with the counter. Without the counter's latches the servo's largest supply power at ff fell from 0.996 uW to 0.873 uW.
+With the latch, the servo bench at tt (nominal devices, reltol 1e-4, extracted core, ``signoff sim`` of revision ac7ed1e) gives an acquire overshoot of 3.22 %, a hand-off overshoot of 12.34 % and a drift of 3.58 mV/ms, against 3.34 %, 13.67 % and 3.37 mV/ms with the counter in the CI run of revision 6d8452b. A variant with the acquire-alone strobes three periods later (fixture periods 163 to 239, the counter's old phase) gave 11.89 % and 2.01 mV/ms on the same bench. Both differences lie near what reltol 1e-4 resolves (about 2 % and 1 mV/ms), so chopctl keeps its timing. The ripple deck with nominal devices at tt gave out - vref of +1.35 mV 0.25 ms into record and 27.413 uW, against -0.56 mV and 27.417 uW with the counter (``signoff sim``, reltol 1e-3), and a run took 283 s against 303 s with about six runs sharing the cores. The servo's supply bench gives 0.529 uW at tt against 0.55 uW. The CI run of revision ac7ed1e gave the same figures at tt, and at ss and ff an acquire overshoot of 3.51 % and 4.65 %, a hand-off overshoot of 9.79 % and 14.44 % and a drift of 8.00 mV/ms and 0.0015 mV/ms, against 3.44 % and 5.14 %, 9.77 % and 20.65 %, and 8.01 mV/ms and -0.51 mV/ms with the counter. Without the counter's latches the servo's largest supply power at ff fell from 0.996 uW to 0.873 uW.
 
 With the servo's counter gone and the strobe latch added, the held loop bench on the spread extraction (signoff/held.toml) at ss reached its operating point only by ngspice's transient fallback at the configuration's itl1 of 2000 (true gmin stepping reached it for the second .ac analysis of the same run). At itl1 of 5000 both analyses reach it by gmin stepping, so held.toml now sets 5000. On the sign-off extraction the loop bench now finds a DC solution at tt and ss (105.1 deg and 105.8 deg), and the noise bench at ss (0.89 mV from vref), where it found none before.
 
@@ -508,13 +508,13 @@ Channel bench under the clock control
 
 The channel bench (benches/tones.sp) runs under chopctl's routed netlist at every corner. ``make cosim`` runs the stock flow and compiles its netlist with the kit's functional cell models into an Icarus image (scripts/cosim.tcl), and the fixture's drive_chopctl places it in the deck through d_cosim, with adc_bridges on clk, rst_n and en and dac_bridges with 4 ns edges on its outputs, each behind 1 kOhm as the fixture's sources are. Four things were needed. d_cosim holds its outputs low until Icarus first runs, so the gated clock and settle, which reset holds high, leave the wrapper (benches/chopctl_cosim.v) inverted and a bridge with swapped levels inverts them back. ngspice sets trtol to 1 in a deck with XSPICE devices, and the deck sets it back to 7, the default that every other transient deck runs with. Icarus links the first top-level module it finds, and the cell library holds hundreds, so the compile names the wrapper. The clock tree's buffers have no delay in the functional models, so a unit delay of 1 ns from clock to output keeps one flop from racing the next one's clock.
 
-rst_n is released at 1 us and the clock rises at 1.25 us plus whole periods, so chopping starts at 111.25 us and record at 1.31125 ms. At tt settle fell at 271.29 us, acquire rose at 511.42 us, release fell at 911.40 us and acquire fell at 1311.30 us, 32, 80, 160 and 240 periods after chopping started, and the 20th fall of the transfer strobe came at 1296.39 us, the end of the last acquire-alone strobe (a deck of the whole channel to 1.45 ms at reltol 1e-3, ``signoff sim``, extracted core). At tt the channel under chopctl gave 46.045 dB and a band edge of 12666 Hz, and the same deck with the fixture's tanh clock and sources gave 46.042 dB and 12744 Hz (same servo, before the strobe latch). The bridges' ramps are breakpoints, so the deck under chopctl took 393 s to 407 s against 237 s with the fixture (about six runs sharing the cores).
+rst_n is released at 1 us and the clock rises at 1.25 us plus whole periods, so chopping starts at 111.25 us and record at 1.31125 ms. At tt settle fell at 271.29 us, acquire rose at 511.42 us, release fell at 911.40 us and acquire fell at 1311.30 us, 32, 80, 160 and 240 periods after chopping started, and the 20th fall of the transfer strobe came at 1296.39 us, the end of the last acquire-alone strobe (a deck of the whole channel to 1.45 ms at reltol 1e-3, ``signoff sim``, extracted core). Before the strobe latch, the channel under chopctl gave 46.035 dB and a band edge of 12691 Hz at tt, and the same deck with the fixture's tanh clock and sources gave 46.042 dB and 12744 Hz. With the latch, under chopctl, it gave 46.045 dB and 12666 Hz. The bridges' ramps are breakpoints, so the deck under chopctl took 393 s to 407 s against 237 s with the fixture (about six runs sharing the cores).
 
 In the CI run of revision ac7ed1e the channel under chopctl gave 46.04 dB, 45.65 dB and 46.32 dB and a band edge of 12666 Hz, 10837 Hz and 14975 Hz at tt, ss and ff, with record starting at 1.3113 ms to 1.3114 ms at every corner.
 
 The tones changed with it. The 1 kHz tone is 1 mV, which stands far above what reltol 1e-3 resolves, and the band tones of 0.1 mV at 4, 6, 8, 10, 12, 14, 17 and 20 kHz set only the band edge. The 2 kHz tone is gone, because the second harmonic of the 1 kHz tone would lie on it. The even band tones lie on the 1 kHz tone's fourth and higher harmonics, and third-order products with it fall on their neighbours, but at 1 mV these are far below the band tones. With the fixture's tanh clock and the counter's servo the deck read 45.894 dB and 13344 Hz at tt and 45.468 dB and 11368 Hz at ss at reltol 1e-3, against 45.906 dB and 13231 Hz, and 45.442 dB and 11368 Hz at 1e-4 (``signoff sim``, extracted core), so the deck runs at 1e-3. It took about 5 minutes a corner at 1e-3, and 16 to 20 minutes at 1e-4, with about six runs sharing the cores.
 
-The gain at 1 kHz depends on the output level that the start sequence leaves. With the counter's servo the deck read 45.894 dB with the output 9.5 mV above vref over the fit, and with the strobe-driven servo (before the latch) 46.042 dB with it 6.3 mV above. The trim that the servo holds sets the OTA's currents, and with them gm and C_eq (17.3 fF against 16.5 fF). The ten-tone deck of the CI run of revision 6d8452b read 46.07 dB at tt, and a single 1 mV tone on the same servo read 45.97 dB (model bench); that 0.1 dB between the ten tones and one tone was not explained.
+The gain at 1 kHz depends on the output level that the start sequence leaves. With the counter's servo the deck read 45.894 dB with the output 9.5 mV above vref over the fit, and with the strobe-driven servo (before the latch) 46.042 dB with it 6.3 mV above. The trim that the servo holds sets the OTA's currents, and with them gm and C_eq (17.3 fF against 16.5 fF). The ten-tone deck of the CI run of revision 6d8452b read 46.07 dB at tt, and a single 1 mV tone on the same servo read 45.96 dB (``make model`` on that revision); that 0.1 dB between the ten tones and one tone was not explained.
 
 Real-number model
 -----------------
