@@ -592,7 +592,7 @@ Output DC and drift in record. Attempt 1 (first cut, no servo): the output drift
 
 High-pass corner. Attempt 1: the first cut's corner was near 390 Hz (step transient against an idle copy), because the output modulator and the pair's Cgd gave the running output a conductance of about 15 nS. Attempt 2: the pair cascodes removed that path, and a current step gave a time constant of 3.0 ms, a corner near 54 Hz (hand run, tt). A corner of 0.5 Hz needs a running DC gain near 136 dB at every corner, which a single folded cascode does not reach, so the row is out of reach at this placement. The extracted core, with no change to the circuit, gave 21.3 Hz at tt, 30.3 Hz at ss and 36.4 Hz at ff (CI run of revision 38ba6a1), so it is no new attempt.
 
-Servo hand-off overshoot. Attempt 1: the second-cut servo gave 6.8 % at tt and 6.1 % at ss, and 55 % at ff, which came from the counter that lost its state there (step bench, ``signoff sim``, schematic). Attempt 2: with the bottom-plate release element and the latch keepers, 12.1 % at tt and 14.6 % at ff (same bench). Attempt 3: the proportional capacitor from 18 um to 22 um square, to put the integral zero at a sixth of the record crossover in place of a third, raised the overshoot to 16.8 % at tt and 17.4 % at ff and lowered it to 9.6 % at ss (same bench), so the zero is not what sets it, and the faster poles of the loop (the integrator amplifier, the ripple filter) and the release element's opening are the suspects; the capacitor went back to 18 um. With it the ripple bench with nominal devices gave a drift of 4.8 mV/ms at tt and 6.4 mV/ms at ss, against 9.9 mV/ms at ss with 18 um. The extracted core, with no change to the circuit, gave 15.4 % at tt, 11.9 % at ss and 17.6 % at ff (CI run of revision 38ba6a1), so it is no new attempt. The servo bench, which runs the restart deck with nominal devices at reltol 1e-4, gave 13.6 % at tt, 9.7 % at ss and 20.7 % at ff on the same circuit (``signoff sim``, extracted core, revision 6d8452b). Attempt 4: the servo on chopctl's transfer strobe, latched in phase 1, in place of its counter, gave 12.34 %, 9.79 % and 14.44 % (CI run of revision ac7ed1e, see Servo strobes from the clock control), and the same servo with the acquire-alone strobes three periods later gave 11.89 % at tt. The row stays open, and retiming release to phase 1 is the next attempt (design review, finding 44).
+Servo hand-off overshoot. Attempt 1: the second-cut servo gave 6.8 % at tt and 6.1 % at ss, and 55 % at ff, which came from the counter that lost its state there (step bench, ``signoff sim``, schematic). Attempt 2: with the bottom-plate release element and the latch keepers, 12.1 % at tt and 14.6 % at ff (same bench). Attempt 3: the proportional capacitor from 18 um to 22 um square, to put the integral zero at a sixth of the record crossover in place of a third, raised the overshoot to 16.8 % at tt and 17.4 % at ff and lowered it to 9.6 % at ss (same bench), so the zero is not what sets it, and the faster poles of the loop (the integrator amplifier, the ripple filter) and the release element's opening are the suspects; the capacitor went back to 18 um. With it the ripple bench with nominal devices gave a drift of 4.8 mV/ms at tt and 6.4 mV/ms at ss, against 9.9 mV/ms at ss with 18 um. The extracted core, with no change to the circuit, gave 15.4 % at tt, 11.9 % at ss and 17.6 % at ff (CI run of revision 38ba6a1), so it is no new attempt. The servo bench, which runs the restart deck with nominal devices at reltol 1e-4, gave 13.6 % at tt, 9.7 % at ss and 20.7 % at ff on the same circuit (``signoff sim``, extracted core, revision 6d8452b). Attempt 4: the servo on chopctl's transfer strobe, latched in phase 1, in place of its counter, gave 12.34 %, 9.79 % and 14.44 % (CI run of revision ac7ed1e, see Servo strobes from the clock control), and the same servo with the acquire-alone strobes three periods later gave 11.89 % at tt. Attempt 5, on the fixture only: release falling 50 ns after the clock's rising edge, in phase 1 once phase 2 has ended, in place of at the edge, gave 14.06 %, 10.28 % and 27.60 % at tt, ss and ff (``signoff sim`` of the servo bench with a copy of the fixture, revision bc0d3a3), worse at every corner, so the race between release and the tail of phase 2 is not what sets the overshoot (design review, finding 44), and chopctl keeps release at the edge. The row stays open.
 
 Release element current. Attempt 1: transmission-gate switches on two 2.6 fF capacitors in antiphase, -0.12 pA at tt, +1.28 pA at ss and -0.65 pA at ff, read on a bench that resolved only 0.4 pA. Attempt 2: with the bench resolved to 0.1 pA, slower gate edges (inverters at L of 0.5 um and 1 um) moved the error between corners (-0.29 pA, -2.48 pA and -0.30 pA at tt, ss and ff for one variant) without bringing all three under 1 pA (hand runs). Attempt 3: the element as built gave -0.76 pA at tt, +0.83 pA at ss and -1.90 pA at ff (whole ``signoff run`` of an earlier revision, schematic). The error grows with the square of the triangle, so bottom-plate sampling, which takes the voltage-dependent charge off the switched node, is the next attempt.
 
