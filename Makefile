@@ -103,7 +103,7 @@ flow:
 cosim: build/cosim/chopctl.vvp
 
 build/cosim/chopctl.vvp: rtl/chopctl.sv flow/chopctl/config.mk flow/chopctl/constraint.sdc benches/chopctl_cosim.v scripts/cosim.tcl
-	signoff sim signoff/macuvo.toml flow --corner tt --out build/flowsim
+	$(MAKE) flow
 	tclsh scripts/cosim.tcl build/flowsim $@
 
 # the datasheet's tables and curves from a whole sign-off run; gnuplot from Debian's packages

@@ -2,6 +2,17 @@ source [file join [file dirname [info script]] report.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+# an openroad script on the routed design with one Liberty corner; its log's text
+proc routed_run {script log results liberty args} {
+    if {[catch {
+        exec env CHOPCTL_RESULTS=$results CHOPCTL_LIBERTY=$liberty {*}$args \
+            openroad -no_init -exit [file join $::root scripts $script] > $log 2>@1
+    }]} {
+        error "openroad failed on $script with [file tail $liberty], see $log"
+    }
+    return [join [measure::read_lines $log] \n]
+}
+
 measure::command "flow.tcl FOLDER" 1 1 {
     lassign $argv folder
     foreach name {FLOW_HOME PDK_ROOT} {
@@ -31,17 +42,8 @@ measure::command "flow.tcl FOLDER" 1 1 {
     set violations {}
     foreach corner {slow fast} liberty {sky130_fd_sc_hd__ss_100C_1v60.lib sky130_fd_sc_hd__ff_n40C_1v95.lib} {
         set log [file join $folder check_$corner.log]
-        set failed [catch {
-            exec env CHOPCTL_RESULTS=$results CHOPCTL_LIBERTY=[file join $libraries $liberty] \
-                CHOPCTL_DRC=[file join $folder drc_$corner.rpt] \
-                openroad -no_init -exit [file join $::root scripts flow_check.tcl] > $log 2>@1
-        }]
-        if {$failed} {
-            error "openroad failed at the $corner corner, see $log"
-        }
-        set channel [open $log]
-        set text [read $channel]
-        close $channel
+        set text [routed_run flow_check.tcl $log $results [file join $libraries $liberty] \
+            CHOPCTL_DRC=[file join $folder drc_$corner.rpt]]
         if {[catch {report::corner $text} corner_figures]} {
             error "$log: $corner_figures"
         }
@@ -53,16 +55,7 @@ measure::command "flow.tcl FOLDER" 1 1 {
 
     # power at the typical corner, for the datasheet
     set log [file join $folder power_typical.log]
-    if {[catch {
-        exec env CHOPCTL_RESULTS=$results \
-            CHOPCTL_LIBERTY=[file join $libraries sky130_fd_sc_hd__tt_025C_1v80.lib] \
-            openroad -no_init -exit [file join $::root scripts flow_power.tcl] > $log 2>@1
-    }]} {
-        error "openroad failed on the power estimate, see $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [routed_run flow_power.tcl $log $results [file join $libraries sky130_fd_sc_hd__tt_025C_1v80.lib]]
     if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> total] || ![string is double -strict $total]} {
         error "$log: no total power"
     }
