@@ -476,7 +476,7 @@ The CI run of revision 5678a54 with glibc's huge-page tunable, the landing of th
 
 With every row, corner and sample of the bench plan and the tolerances that its comparisons allow, this machine needed about two hours for the sign-off with the step bench in it, against the plan's 65 minutes and the specification's 30. The levers left are those of the architecture: a faster acquire that shortens the start sequence, which every transient repeats, and fewer transistors switching every period, such as the servo's own counter, which goes once it takes its strobes from chopctl.
 
-The CI run of revision 6d8452b did not land: on landing, CI ran it again and cut it off at its 120 minutes, with the last of the planted faults still running. Revision ac7ed1e ran on another machine, whose 8 virtual cores report an AMD EPYC at 2.45 GHz with the vaes and rdpid extensions, which the first generation lacks. There a nominal ripple run at tt took 303 s with about six runs sharing the cores, where the CI run of 6d8452b took 13 to 15 minutes per ripple run. The same revision also moves the channel deck to reltol 1e-3 under chopctl (7.2 to 7.3 minutes a corner in CI, against 44 to 55 minutes for the ten-tone deck at 1e-4), removes the servo's counter, and adds the model bench at every corner. Its whole .ci/run on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s) and exited 0, with core and held SIGNOFF PASS and macuvo SIGNOFF OPEN. The runs of the rows add up to about 310 minutes: 33 ripple runs of 4.3 to 5.7 minutes (160), three model runs of 15.8 to 18.8 (51), three servo runs of about 9 (27), three channel runs of about 7 (22), the THD run of 12.6, and under 40 for the rest. The model runs, which start after the THD run, ended the rows at 43 minutes, and the planted faults took 300 s. The README's table under Run time gives the wall time of each bench's runs from the run folders. How long the same run takes on the earlier machine was not measured. The whole .ci/run of revision 2889e66 on a clean clone took 66 minutes (3945 s) with ``make step``'s three step runs beside it for its first 50 minutes, exited 0 with the same verdicts, and gave the same figures to the last digit in every configuration's values.csv.
+The CI run of revision 6d8452b did not land: on landing, CI ran it again and cut it off at its 120 minutes, with the last of the planted faults still running. Revision ac7ed1e ran on another machine, whose 8 virtual cores report an AMD EPYC at 2.45 GHz with the vaes and rdpid extensions, which the first generation lacks. There a nominal ripple run at tt took 303 s with about six runs sharing the cores, where the CI run of 6d8452b took 13 to 15 minutes per ripple run. The same revision also moves the channel deck to reltol 1e-3 under chopctl (7.2 to 7.3 minutes a corner in CI, against 44 to 55 minutes for the ten-tone deck at 1e-4), removes the servo's counter, and adds the model bench at every corner. Its whole .ci/run on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s) and exited 0, with core and held SIGNOFF PASS and macuvo SIGNOFF OPEN. The runs of the rows add up to about 310 minutes: 33 ripple runs of 4.3 to 5.7 minutes (160), three model runs of 15.8 to 18.8 (51), three servo runs of about 9 (27), three channel runs of about 7 (22), the THD run of 12.6, and under 40 for the rest. The model runs, which start after the THD run, ended the rows at 43 minutes, and the planted faults took 300 s. The README's table under Run time gives the wall time of each bench's runs from the run folders. How long the same run takes on the earlier machine was not measured. The whole .ci/run of revision 2889e66 on a clean clone took 66 minutes (3945 s) with ``make step``'s three step runs beside it for its first 50 minutes, exited 0 with the same verdicts, and gave the same figures to the last digit in every configuration's values.csv. The whole .ci/run of revision 2cba99a, which only moves the flow script's openroad runs into one helper, took 44 minutes (2652 s) alone on the machine, with the same verdicts and figures.
 
 Order of the sign-off runs
 --------------------------
