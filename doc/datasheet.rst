@@ -1,7 +1,7 @@
 Macuvo datasheet
 ================
 
-Macuvo is one recording channel of a multi-channel neural-probe readout chip in sky130A. It is a chopper-stabilized capacitive-feedback amplifier with a gain of 200 (46 dB) from 1 Hz to 10 kHz, and it runs from a 200 kHz clock. The recording electrode and the reference electrode couple through two 10 pF MIM capacitors (Cin) to the summing nodes. A charge-compensated input modulator sits between the summing nodes and the cascoded NMOS input pair of a single-ended folded-cascode OTA, and every one of its switches is a transmission gate flanked by half-size dummies on the opposite phase. The output modulator sits at the folding nodes. Cf, a bounded pseudo-resistor, a settle switch and a release element in parallel join sum_n to the OTA output, and the same network joins sum_p to vref.
+Macuvo is one recording channel of a multi-channel neural-probe readout chip in sky130A. It is a chopper-stabilized capacitive-feedback amplifier with a gain of 200 (46 dB) from its high-pass corner (21.8 Hz to 36.7 Hz over the corners, see Known limits) to 10 kHz, and it runs from a 200 kHz clock. The recording electrode and the reference electrode couple through two 10 pF MIM capacitors (Cin) to the summing nodes. A charge-compensated input modulator sits between the summing nodes and the cascoded NMOS input pair of a single-ended folded-cascode OTA, and every one of its switches is a transmission gate flanked by half-size dummies on the opposite phase. The output modulator sits at the folding nodes. Cf, a bounded pseudo-resistor, a settle switch and a release element in parallel join sum_n to the OTA output, and the same network joins sum_p to vref.
 
 A DC servo senses the filter output against vref and trims the OTA's mirror to hold the output at vref. A beta-multiplier bias, a non-overlapping clock-phase driver and a two-pole RC ripple filter complete the channel. The filter output drives 0.5 pF.
 

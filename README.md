@@ -1,6 +1,6 @@
 # Macuvo
 
-Macuvo is one recording channel of a multi-channel neural-probe readout chip in SKY130 (sky130A). It is a chopper-stabilized capacitive-feedback amplifier with a gain of 200 (46 dB) from 1 Hz to 10 kHz, for 1.7 V to 1.9 V and 0 C to 70 C. The electrode couples through two 10 pF MIM capacitors to the summing nodes. A charge-compensated input modulator, in which every switch is a transmission gate flanked by half-size dummies on the opposite phase, sits between the summing nodes and the cascoded NMOS pair of a single-ended folded-cascode OTA. The output modulator sits at the folding nodes. A DC servo trims the OTA's mirror to hold the output at vref. A beta-multiplier bias, a non-overlapping clock-phase driver and a two-pole RC ripple filter complete the channel, which runs from a 200 kHz clock.
+Macuvo is one recording channel of a multi-channel neural-probe readout chip in SKY130 (sky130A). It is a chopper-stabilized capacitive-feedback amplifier with a gain of 200 (46 dB) from its high-pass corner (21.8 Hz to 36.7 Hz over the corners, see the high-pass rows under Results) to 10 kHz, for 1.7 V to 1.9 V and 0 C to 70 C. The electrode couples through two 10 pF MIM capacitors to the summing nodes. A charge-compensated input modulator, in which every switch is a transmission gate flanked by half-size dummies on the opposite phase, sits between the summing nodes and the cascoded NMOS pair of a single-ended folded-cascode OTA. The output modulator sits at the folding nodes. A DC servo trims the OTA's mirror to hold the output at vref. A beta-multiplier bias, a non-overlapping clock-phase driver and a two-pole RC ripple filter complete the channel, which runs from a 200 kHz clock.
 
 ```
  inp --[electrode]-- Cin --+ sum_p                                              +-- C0 --+
@@ -14,7 +14,7 @@ Under the diagram, the core is the input modulator, the cascoded pair with the f
 
 chopctl, the channel's clock control, is synthesisable SystemVerilog (rtl/chopctl.sv) and goes through the stock OpenROAD flow on sky130hd. It takes clk, rst_n and en and makes the gated clock and every sequencing strobe of the channel, the servo's transfer strobe among them. Its routed netlist, with the kit's cell models in Icarus, drives the channel bench at every corner through ngspice's d_cosim, so the gain and bandwidth rows run under the real controller. The other transient benches take the clock and the strobes from the fixture's sources with chopctl's timing.
 
-Every row of the channel is judged with the core's extraction in place of its schematic. The channel does its job at every corner with the clock running, and several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (21.8 Hz at tt, 30.2 Hz at ss and 36.7 Hz at ff by the step bench on the extracted core, `make step` on revision 2889e66), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
+Every row of the channel is judged with the core's extraction in place of its schematic. With the clock running, the channel does its job at every corner in the first milliseconds of record, where its gain and bandwidth are read. With the trim held, its output keeps moving after that (open item settled_dc). Several rows of the specification are not met. Two of them cannot be met with the input modulator at the summing nodes, where the specification places it. The modulator moves the pair's gate capacitance between the summing nodes every half period, and the kT/C charge this trades is about 1.6 mVrms at the input against the 4 uVrms noise limit. The same switched capacitance shorts the summing nodes at DC, so the high-pass corner is set by the OTA's running output resistance (21.8 Hz at tt, 30.2 Hz at ss and 36.7 Hz at ff by the step bench on the extracted core, `make step` on revision 2889e66), not by the pseudo-resistors, and a corner below 0.5 Hz would need a DC gain near 136 dB at every corner. Both figures are reported as measured and stand unmet.
 
 A real-number SystemVerilog model (model/macuvo.sv) carries the channel's node equations averaged over the chopper, with its parameters from block runs of the same netlists at each corner (scripts/blocks.tcl). In CI it is compared at every corner with its own 1 kHz tone on the transistors, and it gives the high-pass row its figure. The datasheet is doc/datasheet.rst.
 
