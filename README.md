@@ -1,6 +1,6 @@
 # Macuvo
 
-Macuvo is one recording channel of a multi-channel neural-probe readout chip in SKY130 (sky130A). It is a chopper-stabilized capacitive-feedback amplifier with a gain of 200 (46 dB) from its high-pass corner (21.8 Hz to 36.7 Hz over the corners, see the high-pass rows under Results) to 10 kHz, for 1.7 V to 1.9 V and 0 C to 70 C. The electrode couples through two 10 pF MIM capacitors to the summing nodes. A charge-compensated input modulator, in which every switch is a transmission gate flanked by half-size dummies on the opposite phase, sits between the summing nodes and the cascoded NMOS pair of a single-ended folded-cascode OTA. The output modulator sits at the folding nodes. A DC servo trims the OTA's mirror to hold the output at vref. A beta-multiplier bias, a non-overlapping clock-phase driver and a two-pole RC ripple filter complete the channel, which runs from a 200 kHz clock.
+Macuvo is one recording channel of a multi-channel neural-probe readout chip in SKY130 (sky130A). It is a chopper-stabilized capacitive-feedback amplifier with a gain of 200 (46 dB) from its high-pass corner (21.8 Hz to 36.7 Hz over the corners, see the step bench's high-pass row under Results) to 10 kHz, for 1.7 V to 1.9 V and 0 C to 70 C. The electrode couples through two 10 pF MIM capacitors to the summing nodes. A charge-compensated input modulator, in which every switch is a transmission gate flanked by half-size dummies on the opposite phase, sits between the summing nodes and the cascoded NMOS pair of a single-ended folded-cascode OTA. The output modulator sits at the folding nodes. A DC servo trims the OTA's mirror to hold the output at vref. A beta-multiplier bias, a non-overlapping clock-phase driver and a two-pole RC ripple filter complete the channel, which runs from a 200 kHz clock.
 
 ```
  inp --[electrode]-- Cin --+ sum_p                                              +-- C0 --+
