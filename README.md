@@ -172,7 +172,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python modul
 
 CI runs `signoff run` whole on each configuration in signoff/, side by side: macuvo on every core, and core and held on one core each beside it. The machine of this revision's work has 8 virtual cores of an AMD EPYC that reports 2.45 GHz and the vaes and rdpid extensions, so it is a later generation than the first-generation EPYC at 2.0 GHz on which the earlier CI runs in the design notes were made. Every ngspice run has one thread (`num_threads=1` in each configuration's options), and .ci/run sets glibc's huge-page tunable for the sign-off.
 
-The whole .ci/run of revision ac7ed1e on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s), 45 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo SIGNOFF OPEN with every failed item on the open list. The rows' runs ended 43 minutes after the start, and macuvo's three planted faults took the last 5 minutes (300 s). The whole .ci/run of revision 2889e66, which changes only documents and the loading of chopctl's openroad scripts, took 66 minutes (3945 s) beside `make step`'s three runs, exited 0 with the same verdicts, and gave every figure of the first run to the last digit (values.csv compared for all three configurations). The whole .ci/run of revision 2cba99a, whose flow script runs chopctl's openroad scripts through one helper, took 44 minutes (2652 s) with no other run on the machine, exited 0 with the same verdicts (macuvo's last line SIGNOFF OPEN) and gave the same figures to the last digit. Wall time of the runs of each bench, read from that run's folders (one thread each, eight to ten runs sharing the cores for most of the run):
+The whole .ci/run of revision ac7ed1e on a clean clone, with an empty HOME and no other run on the machine, took 48 minutes (2854 s), 45 of them sign-off, and exited 0: core and held SIGNOFF PASS, macuvo SIGNOFF OPEN with every failed item on the open list. The rows' runs ended 43 minutes after the start, and macuvo's three planted faults took the last 5 minutes (300 s). The whole .ci/run of revision 2889e66, which changes only documents and the loading of chopctl's openroad scripts, took 66 minutes (3945 s) beside `make step`'s three runs, exited 0 with the same verdicts, and gave every figure of the first run to the last digit (values.csv compared for all three configurations). The whole .ci/run of revision 2cba99a, whose flow script runs chopctl's openroad scripts through one helper, took 44 minutes (2652 s) with no other run on the machine, exited 0 with the same verdicts (macuvo's last line SIGNOFF OPEN) and gave the same figures to the last digit. The whole .ci/run of revision d9e5ac9, which changes only documents, took 92.5 minutes (5551 s) on a clean clone with an empty HOME and no other run on the machine, 89 of them sign-off, and exited 0 with the same verdicts and the same failing figures. That is past the 75 minutes that the plan allows. Every bench took about twice as long as in the run of 2cba99a (channel 15 to 16 min a run, servo 19 to 20 min, thd 27 min, read from the run folders' file times), on a machine that reported the same processor, and the cause was not found. The table gives the run of 2cba99a. Wall time of the runs of each bench, read from that run's folders (one thread each, eight to ten runs sharing the cores for most of the run):
 
 | Bench | Configuration | Runs | Simulated in each | Tolerance and clock | Wall time per run |
 |---|---|---|---|---|---|
